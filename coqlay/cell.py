@@ -1,0 +1,96 @@
+"""A generated cell and its three views."""
+
+import os
+import tempfile
+from dataclasses import dataclass, field
+
+from . import magic, netlist
+from .geometry import Rect, bounds
+
+DIRECTIONS = {"input": "input", "output": "output", "inout": "bidirectional"}
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str
+    layer: str
+    rect: Rect
+
+    @property
+    def magic_class(self):
+        return DIRECTIONS[self.direction]
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    d: str
+    g: str
+    s: str
+    b: str
+    w: int
+    l: int
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    cell: str
+    nets: tuple
+
+
+@dataclass
+class Cell:
+    name: str
+    source: str
+    shapes: list = field(default_factory=list)
+    pins: list = field(default_factory=list)
+    devices: list = field(default_factory=list)
+    subcells: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
+
+    def paint(self, layer, rect):
+        self.shapes.append((layer, rect))
+
+    def pin(self, name, direction, layer, rect):
+        if direction not in DIRECTIONS:
+            raise ValueError(f"pin {name}: direction '{direction}' is not one of {', '.join(DIRECTIONS)}")
+        if any(p.name == name for p in self.pins):
+            raise ValueError(f"pin {name} is given twice")
+        self.pins.append(Pin(name, direction, layer, rect))
+
+    def device(self, *args, **kwargs):
+        self.devices.append(Device(*args, **kwargs))
+
+    @property
+    def bbox(self):
+        return bounds(rect for _, rect in self.shapes)
+
+    def pin_lines(self):
+        return "".join(f"{p.name} {p.direction} {p.layer} "
+                       f"{' '.join(f'{v:.3f}' for v in p.rect.um())}\n" for p in self.pins)
+
+    def views(self):
+        return {
+            f"{self.name}.tcl": magic.render(self),
+            f"{self.name}.spice": netlist.render(self),
+            f"{self.name}.pins": self.pin_lines(),
+        }
+
+    def write(self, folder):
+        # every view is rendered before any file is touched, and each file is renamed into place whole
+        views = self.views()
+        os.makedirs(folder, exist_ok=True)
+        for name, text in views.items():
+            handle, temp = tempfile.mkstemp(dir=folder, prefix=".tmp-")
+            try:
+                with os.fdopen(handle, "w") as out:
+                    out.write(text)
+                os.replace(temp, os.path.join(folder, name))
+            except BaseException:
+                if os.path.exists(temp):
+                    os.unlink(temp)
+                raise
+        return [os.path.join(folder, name) for name in views]

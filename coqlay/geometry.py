@@ -1,0 +1,59 @@
+"""Rectangles in integer nanometres."""
+
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Rect:
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+
+    def __post_init__(self):
+        if self.x1 < self.x0 or self.y1 < self.y0:
+            raise ValueError(f"inverted rectangle {self}")
+
+    @classmethod
+    def centred(cls, cx, cy, width, height):
+        return cls(cx - width // 2, cy - height // 2, cx - width // 2 + width, cy - height // 2 + height)
+
+    @property
+    def width(self):
+        return self.x1 - self.x0
+
+    @property
+    def height(self):
+        return self.y1 - self.y0
+
+    @property
+    def cx(self):
+        return (self.x0 + self.x1) / 2
+
+    @property
+    def cy(self):
+        return (self.y0 + self.y1) / 2
+
+    def grow(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Rect(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
+
+    def moved(self, dx, dy):
+        return Rect(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+
+    def union(self, other):
+        return Rect(min(self.x0, other.x0), min(self.y0, other.y0),
+                    max(self.x1, other.x1), max(self.y1, other.y1))
+
+    def um(self):
+        return tuple(v / 1000 for v in (self.x0, self.y0, self.x1, self.y1))
+
+
+def bounds(rects):
+    rects = list(rects)
+    if not rects:
+        raise ValueError("no rectangles")
+    box = rects[0]
+    for r in rects[1:]:
+        box = box.union(r)
+    return box

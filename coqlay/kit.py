@@ -1,0 +1,134 @@
+"""sky130A facts used by the generators.
+
+Lengths are integer nanometres. Rule names follow the kit's design rule manual.
+"""
+
+from dataclasses import dataclass
+
+NAME = "sky130A"
+GRID = 5
+
+
+class KitError(ValueError):
+    """A parameter breaks a rule of the kit or of the generator."""
+
+    def __init__(self, parameter, rule):
+        super().__init__(f"{parameter}: {rule}")
+        self.parameter = parameter
+        self.rule = rule
+
+
+RULES = {
+    "diff/tap.1": 150,     # diffusion width
+    "diff/tap.3": 270,     # diffusion spacing
+    "diff/tap.8": 180,     # n-well enclosure of p+ diffusion
+    "diff/tap.10": 180,    # n-well enclosure of n+ tap
+    "diff/tap.14": 290,    # MV diffusion width
+    "diff/tap.15a": 300,   # MV diffusion spacing
+    "diff/tap.17": 330,    # n-well enclosure of MV p+ diffusion
+    "diff/tap.19": 330,    # n-well enclosure of MV n+ tap
+    "poly.1a": 150,        # poly width
+    "poly.2": 210,         # poly spacing
+    "poly.4": 75,          # poly to diffusion
+    "poly.7": 250,         # diffusion beyond gate
+    "poly.8": 130,         # poly endcap beyond diffusion
+    "licon.1": 170,        # contact size
+    "licon.2": 170,        # contact spacing
+    "licon.5a": 40,        # diffusion enclosure of contact
+    "licon.5c": 60,        # diffusion enclosure of contact, one direction
+    "licon.7": 120,        # tap enclosure of contact, one direction
+    "licon.8": 50,         # poly enclosure of contact
+    "licon.8a": 80,        # poly enclosure of contact, one direction
+    "licon.11": 55,        # diffusion contact to gate
+    "licon.14": 190,       # poly contact to diffusion
+    "li.1": 170,           # local interconnect width
+    "li.3": 170,           # local interconnect spacing
+    "li.5": 80,            # local interconnect enclosure of contact, one direction
+    "li.6": 56100,         # local interconnect area, nm^2 / 1000
+    "mcon.1": 170,
+    "mcon.2": 190,
+    "met1.1": 140,
+    "met1.2": 140,
+    "met1.4": 30,
+    "met1.5": 60,
+    "via.1a": 150,
+    "via.2": 170,
+    "via.4a": 55,
+    "via.5a": 85,
+    "met2.1": 140,
+    "met2.2": 140,
+    "met2.4": 55,
+    "met2.5": 85,
+    "nwell.1": 840,
+    "nwell.2a": 1270,
+}
+
+
+@dataclass(frozen=True)
+class Flavour:
+    name: str
+    model: str
+    polarity: str          # "n" or "p"
+    thick: bool            # thick gate oxide (g5v0d10v5 and the native device)
+    fet: str               # Magic transistor type
+    diff: str              # Magic diffusion and contact types
+    diffc: str
+    tap: str
+    tapc: str
+    l_min: int
+    l_max: int
+    w_min: int
+    w_max: int
+
+    @property
+    def well(self):
+        return "nwell" if self.polarity == "p" else None
+
+    @property
+    def diff_space(self):
+        return RULES["diff/tap.15a"] if self.thick else RULES["diff/tap.3"]
+
+    @property
+    def diff_width(self):
+        return RULES["diff/tap.14"] if self.thick else RULES["diff/tap.1"]
+
+    @property
+    def well_enclosure(self):
+        # the same figure for p+ diffusion and n+ tap in each oxide
+        return RULES["diff/tap.17"] if self.thick else RULES["diff/tap.8"]
+
+
+# L and W ranges are those of the model bins in the kit's continuous models
+FLAVOURS = {
+    "n5": Flavour("n5", "sky130_fd_pr__nfet_g5v0d10v5", "n", True, "mvnfet", "mvndiff", "mvndc",
+                  "mvpsubdiff", "mvpsc", 500, 20000, 420, 100000),
+    "p5": Flavour("p5", "sky130_fd_pr__pfet_g5v0d10v5", "p", True, "mvpfet", "mvpdiff", "mvpdc",
+                  "mvnsubdiff", "mvnsc", 500, 20000, 420, 100000),
+    "nnat": Flavour("nnat", "sky130_fd_pr__nfet_03v3_nvt", "n", True, "nnfet", "mvndiff", "mvndc",
+                    "mvpsubdiff", "mvpsc", 500, 900, 420, 100000),
+    "n18": Flavour("n18", "sky130_fd_pr__nfet_01v8", "n", False, "nfet", "ndiff", "ndc",
+                   "psubdiff", "psc", 150, 20000, 420, 100000),
+    "p18": Flavour("p18", "sky130_fd_pr__pfet_01v8", "p", False, "pfet", "pdiff", "pdc",
+                   "nsubdiff", "nsc", 150, 20000, 420, 100000),
+}
+
+
+def flavour(name):
+    try:
+        return FLAVOURS[name]
+    except (KeyError, TypeError):
+        known = ", ".join(FLAVOURS)
+        raise KitError("flavour", f"'{name}' is not a flavour of {NAME} (known: {known})") from None
+
+
+def snap(value):
+    """Round a length in nm to the manufacturing grid."""
+    return GRID * round(value / GRID)
+
+
+def um(value):
+    """A length in um, as given by a caller, to integer nm on the grid."""
+    nm = round(float(value) * 1000)
+    if nm % GRID:
+        raise KitError("length", f"{value} um is off the {GRID} nm grid")
+    return nm

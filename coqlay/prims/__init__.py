@@ -1,0 +1,4 @@
+from .mirror import mirror
+from .mos_row import mos_row
+
+__all__ = ["mirror", "mos_row"]

@@ -1,0 +1,306 @@
+"""One row of unit fingers sharing diffusion.
+
+The row is drawn bottom to top as: body rail on met1 over the tap strip, one met2 track for each
+source or drain net, the diffusion with its fingers, the poly contacts, and one met2 track for each
+gate net. A net that has both a gate track and a source or drain track, or that is the body, is
+joined by a met1 riser at the right end of the row.
+"""
+
+import re
+from dataclasses import dataclass
+
+from ..cell import Cell
+from ..geometry import Rect
+from ..kit import RULES, KitError, flavour as get_flavour, um
+
+DUMMY = "D"
+NET = re.compile(r"^[a-z][a-z0-9_]*$")
+
+RAIL = 500                 # body rail height on met1
+TAP = 410                  # tap strip height
+TRACK = 300                # met2 track width
+TRACK_PITCH = 600
+VIA = 260                  # via1 as Magic draws it, cut and enclosure
+COLUMN = 260               # met1 column width
+VIA_END = RULES["via.5a"] - RULES["via.4a"]
+LATCHUP = 15000            # LU.2 and LU.3, diffusion to its tap
+
+
+@dataclass(frozen=True)
+class Finger:
+    device: str
+    left: str
+    right: str
+    gate: str
+
+
+def check_size(fl, w, l):
+    if not fl.w_min <= w <= fl.w_max:
+        raise KitError("w", f"{w / 1000:g} um is outside {fl.name}'s model bins, "
+                            f"{fl.w_min / 1000:g} to {fl.w_max / 1000:g} um")
+    if not fl.l_min <= l <= fl.l_max:
+        raise KitError("l", f"{l / 1000:g} um is outside {fl.name}'s model bins, "
+                            f"{fl.l_min / 1000:g} to {fl.l_max / 1000:g} um")
+
+
+def default_nets(pattern):
+    return {dev: (f"d{dev.lower()}", f"g{dev.lower()}", "s") for dev in devices_of(pattern)}
+
+
+def devices_of(pattern):
+    seen = []
+    for ch in pattern:
+        if ch != DUMMY and ch not in seen:
+            seen.append(ch)
+    return seen
+
+
+def check_pattern(pattern, nets, body):
+    if not isinstance(pattern, str) or not pattern:
+        raise KitError("pattern", "must be a non-empty string of device letters")
+    bad = sorted(set(ch for ch in pattern if not ("A" <= ch <= "Z")))
+    if bad:
+        raise KitError("pattern", f"'{''.join(bad)}' are not device letters A to Z")
+    devices = devices_of(pattern)
+    if not devices:
+        raise KitError("pattern", "holds only dummies")
+    if not NET.match(str(body)):
+        raise KitError("body", f"'{body}' is not a net name")
+    for dev in devices:
+        if dev not in nets:
+            raise KitError("nets", f"device {dev} has no nets")
+        if len(nets[dev]) != 3:
+            raise KitError("nets", f"device {dev} needs drain, gate and source")
+        d, g, s = nets[dev]
+        for net in (d, g, s):
+            if not NET.match(str(net)):
+                raise KitError("nets", f"'{net}' of device {dev} is not a net name")
+        if d == s:
+            raise KitError("nets", f"device {dev} has its drain and source on one net")
+    extra = sorted(set(nets) - set(devices))
+    if extra:
+        raise KitError("nets", f"devices {', '.join(extra)} are not in the pattern")
+
+
+def orient(pattern, nets, body):
+    """Pick each finger's orientation so that the fewest diffusion breaks remain."""
+    options = []
+    for ch in pattern:
+        if ch == DUMMY:
+            options.append([(body, body, body)])
+        else:
+            d, g, s = nets[ch]
+            options.append([(s, d, g), (d, s, g)])
+
+    # cost[i][k]: fewest breaks up to finger i with option k
+    cost = [[0] * len(options[0])]
+    back = [[None] * len(options[0])]
+    for i in range(1, len(options)):
+        row, links = [], []
+        for left, _, _ in options[i]:
+            best = None
+            for k, (_, right, _) in enumerate(options[i - 1]):
+                value = cost[i - 1][k] + (0 if right == left else 1)
+                if best is None or value < best[0]:
+                    best = (value, k)
+            row.append(best[0])
+            links.append(best[1])
+        cost.append(row)
+        back.append(links)
+
+    k = min(range(len(cost[-1])), key=lambda j: cost[-1][j])
+    chosen = []
+    for i in range(len(options) - 1, -1, -1):
+        chosen.append(k)
+        k = back[i][k]
+    chosen.reverse()
+    return [Finger(ch, *options[i][k]) for i, (ch, k) in enumerate(zip(pattern, chosen))]
+
+
+def islands(fingers):
+    groups = [[fingers[0]]]
+    for finger in fingers[1:]:
+        if finger.left == groups[-1][-1].right:
+            groups[-1].append(finger)
+        else:
+            groups.append([finger])
+    return groups
+
+
+def pitch_of(l):
+    pad = max(l, RULES["licon.1"] + 2 * RULES["licon.8"])
+    return max(l + 2 * RULES["licon.11"] + RULES["licon.1"], COLUMN + RULES["met1.2"], pad + RULES["poly.2"])
+
+
+def draw(name, flavour, w, l, pattern, nets=None, body="b", ports=None, source=None):
+    """Draw the row; returns the cell and the gate centres of each device in nm."""
+    fl = get_flavour(flavour)
+    w, l = um(w), um(l)
+    check_size(fl, w, l)
+    nets = default_nets(pattern) if nets is None else dict(nets)
+    check_pattern(pattern, nets, body)
+    cell = Cell(name, source or f"mos_row({flavour!r}, {w / 1000:g}, {l / 1000:g}, {pattern!r})")
+
+    fingers = orient(pattern, nets, body)
+    groups = islands(fingers)
+
+    # horizontal plan
+    pitch = pitch_of(l)
+    ext = max(RULES["poly.7"], RULES["licon.11"] + RULES["licon.1"] + RULES["licon.5c"])
+    pad_w = max(l, RULES["licon.1"] + 2 * RULES["licon.8"])
+    x = 500 + ext
+    gates = []          # (x0 of gate, finger)
+    columns = []        # (contact rect x0, x1, net)
+    diffs = []
+    for group in groups:
+        start = x - ext
+        for i, finger in enumerate(group):
+            gx = x + pitch * i
+            gates.append((gx, finger))
+        first, last = x, x + pitch * (len(group) - 1)
+        columns.append((first - RULES["licon.11"] - RULES["licon.1"], first - RULES["licon.11"], group[0].left))
+        for i, finger in enumerate(group[:-1]):
+            centre = x + pitch * i + l + (pitch - l) // 2
+            columns.append((centre - RULES["licon.1"] // 2, centre - RULES["licon.1"] // 2 + RULES["licon.1"],
+                            finger.right))
+        end = last + l
+        columns.append((end + RULES["licon.11"], end + RULES["licon.11"] + RULES["licon.1"], group[-1].right))
+        diffs.append((start, end + ext))
+        x = end + ext + fl.diff_space + ext
+    row_x0, row_x1 = diffs[0][0], diffs[-1][1]
+
+    # tracks
+    sd_nets = []
+    for _, _, net in columns:
+        if net != body and net not in sd_nets:
+            sd_nets.append(net)
+    gate_nets = []
+    for _, finger in gates:
+        if finger.gate not in gate_nets:
+            gate_nets.append(finger.gate)
+
+    sd_y = {net: 800 + TRACK_PITCH * t for t, net in enumerate(sd_nets)}
+    y_diff = (max(sd_y.values()) + TRACK // 2 if sd_y else RAIL) + 400
+    y_top = y_diff + w
+    if y_top - TAP > LATCHUP:
+        raise KitError("w", f"{w / 1000:g} um puts diffusion more than 15 um from the body tap (LU.2, LU.3)")
+    y_pc = y_top + 300
+    gate_y = {net: y_pc + 800 + TRACK_PITCH * t for t, net in enumerate(gate_nets)}
+
+    risers = [net for net in gate_nets if net in sd_y or net == body]
+    riser_x = {net: row_x1 + 400 + COLUMN // 2 + TRACK_PITCH * k for k, net in enumerate(risers)}
+    x_end = (max(riser_x.values()) + COLUMN // 2 if risers else row_x1) + 200
+
+    # body tap and rail
+    cell.paint(fl.tap, Rect(row_x0, (RAIL - TAP) // 2, row_x1, (RAIL + TAP) // 2))
+    tap_c = Rect(row_x0 + RULES["licon.7"], (RAIL - RULES["licon.1"]) // 2,
+                 row_x1 - RULES["licon.7"], (RAIL + RULES["licon.1"]) // 2)
+    cell.paint("locali", tap_c.grow(0, RULES["li.5"]))
+    cell.paint(fl.tapc, tap_c)
+    cell.paint("viali", tap_c)
+    rail = Rect(0, 0, x_end, RAIL)
+    cell.paint("metal1", rail)
+
+    # diffusion, gates and contacts
+    for x0, x1 in diffs:
+        cell.paint(fl.diff, Rect(x0, y_diff, x1, y_top))
+    for gx, finger in gates:
+        centre = gx + l // 2
+        cell.paint("poly", Rect(gx, y_diff - RULES["poly.8"], gx + l, y_pc - RULES["licon.8a"]))
+        cell.paint("poly", Rect(centre - pad_w // 2, y_pc - RULES["licon.8a"],
+                                centre - pad_w // 2 + pad_w, y_pc + RULES["licon.1"] + RULES["licon.8a"]))
+        cell.paint(fl.fet, Rect(gx, y_diff, gx + l, y_top))
+        pc = Rect(centre - RULES["licon.1"] // 2, y_pc, centre - RULES["licon.1"] // 2 + RULES["licon.1"],
+                  y_pc + RULES["licon.1"])
+        cell.paint("locali", pc.grow(0, RULES["li.5"] + 10))
+        cell.paint("polycont", pc)
+        cell.paint("viali", pc)
+        top = gate_y[finger.gate] + VIA // 2 + VIA_END
+        cell.paint("metal1", Rect(centre - COLUMN // 2, y_pc - RULES["met1.5"], centre + COLUMN // 2, top))
+        cell.paint("via1", Rect.centred(centre, gate_y[finger.gate], VIA, VIA))
+    for x0, x1, net in columns:
+        contact = Rect(x0, y_diff + RULES["licon.5c"], x1, y_top - RULES["licon.5c"])
+        cell.paint("locali", contact.grow(0, RULES["li.5"]))
+        cell.paint(fl.diffc, contact)
+        cell.paint("viali", contact)
+        centre = (x0 + x1) // 2
+        if net == body:
+            bottom = 0
+        else:
+            bottom = sd_y[net] - VIA // 2 - VIA_END
+            cell.paint("via1", Rect.centred(centre, sd_y[net], VIA, VIA))
+        cell.paint("metal1", Rect(centre - COLUMN // 2, bottom, centre + COLUMN // 2, y_top))
+
+    # risers
+    for net, rx in riser_x.items():
+        top = gate_y[net] + VIA // 2 + VIA_END
+        cell.paint("via1", Rect.centred(rx, gate_y[net], VIA, VIA))
+        if net == body:
+            bottom = 0
+        else:
+            bottom = sd_y[net] - VIA // 2 - VIA_END
+            cell.paint("via1", Rect.centred(rx, sd_y[net], VIA, VIA))
+        cell.paint("metal1", Rect(rx - COLUMN // 2, bottom, rx + COLUMN // 2, top))
+
+    # tracks
+    track_rects = {}
+    for net, y in list(sd_y.items()) + list(gate_y.items()):
+        rect = Rect(0, y - TRACK // 2, x_end, y - TRACK // 2 + TRACK)
+        cell.paint("metal2", rect)
+        track_rects.setdefault(net, rect)
+
+    if fl.well:
+        enc = fl.well_enclosure
+        cell.paint(fl.well, Rect(row_x0 - enc, (RAIL - TAP) // 2 - enc, row_x1 + enc, y_top + enc))
+
+    # pins
+    order = ports or _port_order(pattern, nets, body)
+    gate_only = set(gate_nets) - set(sd_nets) - {body}
+    for net in order:
+        if net == body:
+            cell.pin(net, "inout", "metal1", rail)
+        elif net in track_rects:
+            cell.pin(net, "input" if net in gate_only else "inout", "metal2", track_rects[net])
+        else:
+            raise KitError("ports", f"'{net}' is no net of the row")
+    missing = set(track_rects) - set(order) - {body}
+    if missing:
+        raise KitError("ports", f"nets {', '.join(sorted(missing))} have no port")
+
+    # netlist, dummies left out
+    count = {}
+    for _, finger in gates:
+        if finger.device == DUMMY:
+            continue
+        d, g, s = nets[finger.device]
+        k = count.get(finger.device, 0)
+        count[finger.device] = k + 1
+        cell.device(f"{finger.device}{k}", fl.model, d, g, s, body, w, l)
+
+    centres = {}
+    for gx, finger in gates:
+        centres.setdefault(finger.device, []).append(gx + l / 2)
+    return cell, centres, fingers
+
+
+def _port_order(pattern, nets, body):
+    order = []
+    for dev in devices_of(pattern):
+        for net in nets[dev]:
+            if net != body and net not in order:
+                order.append(net)
+    order.append(body)
+    return order
+
+
+def mos_row(flavour, w, l, pattern, nets=None, body="b", name=None):
+    """A row of unit fingers; W and L in um, one letter a finger, D for a dummy."""
+    fl = get_flavour(flavour)
+    if name is None:
+        name = f"row_{fl.name}_{_size_tag(w, l)}_{pattern.lower() if isinstance(pattern, str) else ''}"
+    cell, _, _ = draw(name, flavour, w, l, pattern, nets, body)
+    return cell
+
+
+def _size_tag(w, l):
+    return f"w{um(w)}_l{um(l)}"
