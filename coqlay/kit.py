@@ -113,6 +113,13 @@ FLAVOURS = {
 }
 
 
+# threshold matching constants in V um, sw_mm_vth0_* of the kit's models_global.spice; the models apply
+# them to delvto as A / sqrt(w l mult), with w and l in um
+AVT = {"n5": 8.2e-3, "p5": 12.0e-3, "nnat": 6.0e-3, "n18": 3.356e-3, "p18": 5.856e-3}
+
+MODELS = "libs.tech/combined/sky130.lib.spice"
+
+
 def flavour(name):
     try:
         return FLAVOURS[name]
@@ -126,9 +133,12 @@ def snap(value):
     return GRID * round(value / GRID)
 
 
-def um(value):
+def um(value, parameter="length"):
     """A length in um, as given by a caller, to integer nm on the grid."""
-    nm = round(float(value) * 1000)
+    try:
+        nm = round(float(value) * 1000)
+    except (TypeError, ValueError):
+        raise KitError(parameter, f"{value!r} is not a length in um") from None
     if nm % GRID:
-        raise KitError("length", f"{value} um is off the {GRID} nm grid")
+        raise KitError(parameter, f"{value} um is off the {GRID} nm grid")
     return nm

@@ -83,7 +83,19 @@ def check_pattern(pattern, nets, body):
 
 
 def orient(pattern, nets, body):
-    """Pick each finger's orientation so that the fewest diffusion breaks remain."""
+    """Pick each finger's orientation so that the fewest diffusion breaks remain.
+
+    An even palindrome is solved on its left half and mirrored, so that any breaks stand
+    symmetrically and the centroids stay where the pattern puts them.
+    """
+    half = len(pattern) // 2
+    if len(pattern) % 2 == 0 and pattern == pattern[::-1]:
+        left = _orient(pattern[:half], nets, body)
+        return left + [Finger(f.device, f.right, f.left, f.gate) for f in reversed(left)]
+    return _orient(pattern, nets, body)
+
+
+def _orient(pattern, nets, body):
     options = []
     for ch in pattern:
         if ch == DUMMY:
@@ -135,8 +147,10 @@ def pitch_of(l):
 def draw(name, flavour, w, l, pattern, nets=None, body="b", ports=None, source=None):
     """Draw the row; returns the cell and the gate centres of each device in nm."""
     fl = get_flavour(flavour)
-    w, l = um(w), um(l)
+    w, l = um(w, "w"), um(l, "l")
     check_size(fl, w, l)
+    if not isinstance(pattern, str) or not pattern:
+        raise KitError("pattern", "must be a non-empty string of device letters")
     nets = default_nets(pattern) if nets is None else dict(nets)
     check_pattern(pattern, nets, body)
     cell = Cell(name, source or f"mos_row({flavour!r}, {w / 1000:g}, {l / 1000:g}, {pattern!r})")
@@ -303,4 +317,4 @@ def mos_row(flavour, w, l, pattern, nets=None, body="b", name=None):
 
 
 def _size_tag(w, l):
-    return f"w{um(w)}_l{um(l)}"
+    return f"w{um(w, 'w')}_l{um(l, 'l')}"
