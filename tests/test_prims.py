@@ -222,3 +222,11 @@ def test_orient_source_on_body():
 
     cell, _, _ = draw("body_source", "n18", 1, 0.5, "DAAD", {"A": ("d", "g", "b")}, body="b")
     assert sum(layer == FLAVOURS["n18"].diff for layer, _ in cell.shapes) == 1
+
+
+def test_latchup_reach():
+    # two tracks (in, out) put the diffusion at 1.95 um; the tap strip's top edge is at 0.455 um
+    assert mirror("n5", 13.505, 0.5, (1, 4)).devices
+    with pytest.raises(KitError) as caught:
+        mirror("n5", 13.51, 0.5, (1, 4))
+    assert caught.value.parameter == "w"

@@ -196,7 +196,7 @@ def draw(name, flavour, w, l, pattern, nets=None, body="b", ports=None, source=N
     sd_y = {net: 800 + TRACK_PITCH * t for t, net in enumerate(sd_nets)}
     y_diff = (max(sd_y.values()) + TRACK // 2 if sd_y else RAIL) + 400
     y_top = y_diff + w
-    if y_top - TAP > LATCHUP:
+    if y_top - (RAIL + TAP) // 2 > LATCHUP:
         raise KitError("w", f"{w / 1000:g} um puts diffusion more than 15 um from the body tap (LU.2, LU.3)")
     y_pc = y_top + 300
     gate_y = {net: y_pc + 800 + TRACK_PITCH * t for t, net in enumerate(gate_nets)}

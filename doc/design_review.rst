@@ -1,0 +1,58 @@
+Design review
+=============
+
+The plan had one review before any design work, with faults R1 to R12. Their table, with the test or run that
+covers each, is not written yet and stays on the pending list as ``brief:doc:design_review``.
+
+Second review
+-------------
+
+Five cases came from a second reading of the plan and the specification. Each was checked with the hand
+figure below, because none of the blocks involved is built yet. All five hold for the plan. The rule that
+each adds is written into the pending row of the part it applies to, and it stays there until that part is
+built and the named run passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 28 16
+
+   * - case
+     - fault in the plan
+     - hand figure
+     - rule adopted
+     - pending row
+   * - S1
+     - Nothing tells the domains when the regulator can carry their current.
+     - With the followers off, 1 mA of imbalance on 34 pF moves vint by 29.4 mV/ns, so a domain passes
+       1.98 V about 11 ns after the logic starts.
+     - midrail_reg gets a 3.3 V output ``ready``, low until the followers regulate. The domains stay in reset
+       with their clocks stopped until it rises, and the en-low clamp stays on until then.
+     - ``brief:block:regulator_core``
+   * - S2
+     - A meter on vref_mon moves vint, because every tap of one ladder shares its current.
+     - The midpoint of a 1 MOhm ladder has 250 kOhm of source resistance. A 10 MOhm meter pulls it down by
+       1.65 V x 0.25 / 10.25 = 40 mV, and a 1 MOhm probe by 330 mV.
+     - vref_mon is driven by a unity-gain buffer or by a second ladder that feeds nothing else. A static run
+       loads vref_mon with 1 MOhm to GND and must still meet vint_static.
+     - ``brief:block:reference``
+   * - S3
+     - Phase margin is checked only with domains that add no capacitance.
+     - With gm1 + gm2 = 8 mS the output pole is 33.5 MHz on 38 pF and 9.2 MHz on 138 pF, which takes a design
+       that just meets 45 deg down to about 25 deg.
+     - The datasheet states the largest domain capacitance allowed on vint. The loop and step benches run with
+       none and with that value, to the same 45 deg and 90 mV.
+     - ``brief:bench:loop``, ``brief:bench:step``
+   * - S4
+     - Selecting vint on the test mux draws over 3 mA from the live node.
+     - A pad and cable discharged to 0 V behind a 500 Ohm switch draw 1.65 V / 500 Ohm = 3.3 mA, and 8 mA
+       at 200 Ohm, which is 240 mV/ns on 34 pF.
+     - midrail_top places a resistor of 2 kOhm or more between vint and its mux input, outside testmux4, so
+       the ron row is unchanged. Selection is simulated with the pad at 0 V and at 3.3 V.
+     - ``brief:block:midrail_top``
+   * - S5
+     - The start-up bench passes with the en-low clamp missing.
+     - With imis = 0 the decap holds vint at 1.65 V whatever the clamp does. On a chip 1 uA on 34 pF moves
+       vint by 29.4 mV/us, so a domain passes 1.98 V after about 11 us of en low.
+     - The start-up bench applies imis of +1 uA and then -1 uA while the followers are off, holds en low for
+       100 us, and reports the worst of both.
+     - ``brief:bench:startup``
