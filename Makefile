@@ -1,4 +1,7 @@
-PYTHON ?= python3
+VENV = .venv
+PYTHON = $(VENV)/bin/python
+# the generators use the standard library only, so a planted fault's copy can rebuild without the venv
+GENERATE = python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -6,8 +9,18 @@ BENCHES = mirror
 
 .PHONY: prims netlists fresh-netlists signoff test clean
 
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it must hold sky130A)
+endif
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
 prims:
-	$(PYTHON) -m coqlay.prims.gallery build/prims
+	$(GENERATE) -m coqlay.prims.gallery build/prims
 	cd build/prims && for cell in $$(cat gallery.list); do \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $$cell.tcl > $$cell.magic.log 2>&1 && test -s $$cell.mag \
 	    || { echo "magic failed on $$cell, see build/prims/$$cell.magic.log"; exit 1; }; \
@@ -34,10 +47,10 @@ signoff: prims fresh-netlists
 	  tail -n 1 build/$$(basename $$config .toml).signoff.txt | grep -q -E '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; exit $$status
 
-test: prims
+test: $(VENV)/ready prims
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 	@echo "signoff/pending:"; cat signoff/pending
 
 clean:
-	rm -rf build
+	rm -rf build $(VENV)
