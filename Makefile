@@ -43,7 +43,7 @@ netlists: fresh-netlists
 signoff: prims fresh-netlists
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config > build/$$(basename $$config .toml).signoff.txt 2>&1; \
-	  tail -n 1 build/$$(basename $$config .toml).signoff.txt; \
+	  grep -v '^figures:' build/$$(basename $$config .toml).signoff.txt; \
 	  tail -n 1 build/$$(basename $$config .toml).signoff.txt | grep -q -E '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; exit $$status
 

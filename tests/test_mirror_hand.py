@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from coqlay.measure.opgm import MeasureError, gm_over_id, read_gm_over_id
+from coqlay.prims import gallery
 from coqlay.study.mirror import ratio_sigma_pct, read_values, short_output_error_pct, sigma_interval
 
 HERE = Path(__file__).parent
@@ -16,6 +17,13 @@ W, L, REFERENCE, OUTPUT, FINGER_CURRENT = 2, 4, 2, 8, 5e-6
 @pytest.fixture(scope="module")
 def gm_id():
     return gm_over_id("n5", W, L, FINGER_CURRENT)
+
+
+def test_sizes_are_the_gallery_mirror():
+    cell = next(cell for cell in gallery.cells() if cell.name == "mirror_n5_1x4")
+    assert {(device.w, device.l) for device in cell.devices} == {(W * 1000, L * 1000)}
+    assert sum(device.d == "in" for device in cell.devices) == REFERENCE
+    assert sum(device.d == "out" for device in cell.devices) == OUTPUT
 
 
 def test_gm_id_is_moderate_inversion(gm_id):
@@ -96,11 +104,11 @@ def test_read_values_garbled(tmp_path):
 
 
 def test_gm_read_refuses_missing_and_garbled(tmp_path):
-    with pytest.raises((MeasureError, FileNotFoundError, OSError)):
+    with pytest.raises(MeasureError):
         read_gm_over_id(tmp_path / "none.raw", "sky130_fd_pr__nfet_g5v0d10v5")
     garbled = tmp_path / "garbled.raw"
     garbled.write_text("Title: nothing\nthis is no raw file\n")
-    with pytest.raises(Exception):
+    with pytest.raises(MeasureError):
         read_gm_over_id(garbled, "sky130_fd_pr__nfet_g5v0d10v5")
 
 

@@ -55,7 +55,12 @@ def gm_over_id(flavour, w, l, current, corner="tt", temp=27, timeout=120):
 
 
 def read_gm_over_id(raw, model):
-    data = RawRead(raw, verbose=False)
+    if not os.path.exists(raw):
+        raise MeasureError(f"no raw file at {raw}")
+    try:
+        data = RawRead(str(raw), verbose=False)
+    except Exception as error:
+        raise MeasureError(f"{raw} can't be read: {error}") from None
     names = {name.lower(): name for name in data.get_trace_names()}
     try:
         gm = data.get_trace(names[f"@m.x1.m{model}[gm]"]).get_wave(0)[0]
