@@ -2,6 +2,13 @@
 
 from dataclasses import dataclass
 
+GRID = 5
+
+
+def half(length):
+    """Half a length, rounded down to the grid, so that a centred shape stays on the grid."""
+    return GRID * (length // (2 * GRID))
+
 
 @dataclass(frozen=True)
 class Rect:
@@ -16,7 +23,8 @@ class Rect:
 
     @classmethod
     def centred(cls, cx, cy, width, height):
-        return cls(cx - width // 2, cy - height // 2, cx - width // 2 + width, cy - height // 2 + height)
+        x0, y0 = cx - half(width), cy - half(height)
+        return cls(x0, y0, x0 + width, y0 + height)
 
     @property
     def width(self):

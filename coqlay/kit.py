@@ -5,8 +5,9 @@ Lengths are integer nanometres. Rule names follow the kit's design rule manual.
 
 from dataclasses import dataclass
 
+from .geometry import GRID
+
 NAME = "sky130A"
-GRID = 5
 
 
 class KitError(ValueError):

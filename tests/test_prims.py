@@ -230,3 +230,12 @@ def test_latchup_reach():
     with pytest.raises(KitError) as caught:
         mirror("n5", 13.51, 0.5, (1, 4))
     assert caught.value.parameter == "w"
+
+
+@pytest.mark.parametrize("flavour, w, l", [("n18", 0.425, 0.155), ("p18", 0.42, 0.275), ("n5", 0.425, 0.505),
+                                           ("p5", 1.005, 0.995), ("nnat", 0.435, 0.895)])
+def test_shapes_on_grid(flavour, w, l):
+    cell = mirror(flavour, w, l, (1, 3))
+    for _, rect in cell.shapes:
+        assert all(v % GRID == 0 for v in (rect.x0, rect.y0, rect.x1, rect.y1)), rect
+    assert all(device.w == round(w * 1000) and device.l == round(l * 1000) for device in cell.devices)

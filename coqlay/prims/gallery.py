@@ -18,11 +18,13 @@ def cells():
         mos_row("n18", 2, 0.5, "DAABBAAD", name="row_n18_large"),
         mos_row("p18", 0.42, 0.15, "DAAD", name="row_p18_small"),
         mos_row("p18", 2, 0.5, "DAABBAAD", name="row_p18_large"),
+        mos_row("n18", 0.42, 0.15, "DABCABCD", name="row_n18_three"),
         mirror("n5", 2, 4, (1, 4)),
         mirror("p5", 2, 1, (1, 8)),
         mirror("nnat", 2, 0.9, (1, 4)),
         mirror("n18", 1, 0.5, (1, 2)),
         mirror("p18", 1, 0.5, (1, 4)),
+        mirror("n18", 0.425, 0.155, (1, 3)),
     ]
 
 

@@ -10,7 +10,7 @@ import re
 from dataclasses import dataclass
 
 from ..cell import Cell
-from ..geometry import Rect
+from ..geometry import GRID, Rect, half
 from ..kit import RULES, KitError, flavour as get_flavour, um
 
 DUMMY = "D"
@@ -88,9 +88,9 @@ def orient(pattern, nets, body):
     An even palindrome is solved on its left half and mirrored, so that any breaks stand
     symmetrically and the centroids stay where the pattern puts them.
     """
-    half = len(pattern) // 2
+    middle = len(pattern) // 2
     if len(pattern) % 2 == 0 and pattern == pattern[::-1]:
-        left = _orient(pattern[:half], nets, body)
+        left = _orient(pattern[:middle], nets, body)
         return left + [Finger(f.device, f.right, f.left, f.gate) for f in reversed(left)]
     return _orient(pattern, nets, body)
 
@@ -141,7 +141,10 @@ def islands(fingers):
 
 def pitch_of(l):
     pad = max(l, RULES["licon.1"] + 2 * RULES["licon.8"])
-    return max(l + 2 * RULES["licon.11"] + RULES["licon.1"], COLUMN + RULES["met1.2"], pad + RULES["poly.2"])
+    gap = max(2 * RULES["licon.11"] + RULES["licon.1"], COLUMN + RULES["met1.2"] - l, pad + RULES["poly.2"] - l)
+    # an even number of grid steps between gates keeps the contact centred on the grid
+    step = 2 * GRID
+    return l + step * -(-gap // step)
 
 
 def draw(name, flavour, w, l, pattern, nets=None, body="b", ports=None, source=None):
@@ -174,8 +177,8 @@ def draw(name, flavour, w, l, pattern, nets=None, body="b", ports=None, source=N
         first, last = x, x + pitch * (len(group) - 1)
         columns.append((first - RULES["licon.11"] - RULES["licon.1"], first - RULES["licon.11"], group[0].left))
         for i, finger in enumerate(group[:-1]):
-            centre = x + pitch * i + l + (pitch - l) // 2
-            columns.append((centre - RULES["licon.1"] // 2, centre - RULES["licon.1"] // 2 + RULES["licon.1"],
+            centre = x + pitch * i + l + half(pitch - l)
+            columns.append((centre - half(RULES["licon.1"]), centre - half(RULES["licon.1"]) + RULES["licon.1"],
                             finger.right))
         end = last + l
         columns.append((end + RULES["licon.11"], end + RULES["licon.11"] + RULES["licon.1"], group[-1].right))
@@ -219,18 +222,19 @@ def draw(name, flavour, w, l, pattern, nets=None, body="b", ports=None, source=N
     for x0, x1 in diffs:
         cell.paint(fl.diff, Rect(x0, y_diff, x1, y_top))
     for gx, finger in gates:
-        centre = gx + l // 2
+        centre = gx + half(l)
         cell.paint("poly", Rect(gx, y_diff - RULES["poly.8"], gx + l, y_pc - RULES["licon.8a"]))
-        cell.paint("poly", Rect(centre - pad_w // 2, y_pc - RULES["licon.8a"],
-                                centre - pad_w // 2 + pad_w, y_pc + RULES["licon.1"] + RULES["licon.8a"]))
+        pad_x0 = centre - half(pad_w)
+        cell.paint("poly", Rect(pad_x0, y_pc - RULES["licon.8a"],
+                                pad_x0 + pad_w, y_pc + RULES["licon.1"] + RULES["licon.8a"]))
         cell.paint(fl.fet, Rect(gx, y_diff, gx + l, y_top))
-        pc = Rect(centre - RULES["licon.1"] // 2, y_pc, centre - RULES["licon.1"] // 2 + RULES["licon.1"],
+        pc = Rect(centre - half(RULES["licon.1"]), y_pc, centre - half(RULES["licon.1"]) + RULES["licon.1"],
                   y_pc + RULES["licon.1"])
         cell.paint("locali", pc.grow(0, RULES["li.5"] + 10))
         cell.paint("polycont", pc)
         cell.paint("viali", pc)
         top = gate_y[finger.gate] + VIA // 2 + VIA_END
-        cell.paint("metal1", Rect(centre - COLUMN // 2, y_pc - RULES["met1.5"], centre + COLUMN // 2, top))
+        cell.paint("metal1", Rect(centre - half(COLUMN), y_pc - RULES["met1.5"], centre - half(COLUMN) + COLUMN, top))
         cell.paint("via1", Rect.centred(centre, gate_y[finger.gate], VIA, VIA))
     for x0, x1, net in columns:
         contact = Rect(x0, y_diff + RULES["licon.5c"], x1, y_top - RULES["licon.5c"])

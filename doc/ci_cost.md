@@ -7,11 +7,11 @@ issue's last commit on 2026-12-19, run with an empty HOME and held to two cores 
 | part | runs | seconds (2 cores, wall) | seconds a run (one core) |
 |---|---|---|---|
 | virtual environment and pip install | 1 | 32 | |
-| make prims (15 cells through Magic) | 15 | 5 | 0.3 |
-| pytest | 169 tests, 1 ngspice run | 9 | 6.3 for the ngspice run |
-| signoff primitives: drc | 15 cells | 21 | |
-| signoff primitives: lvs | 15 cells | 15 | |
-| signoff primitives: pex | 15 cells | 15 | |
+| make prims (17 cells through Magic) | 17 | 5 | 0.3 |
+| pytest | 175 tests, 1 ngspice run | 9 | 6.3 for the ngspice run |
+| signoff primitives: drc | 17 cells | 21 | |
+| signoff primitives: lvs | 17 cells | 15 | |
+| signoff primitives: pex | 17 cells | 15 | |
 | signoff primitives: spec, bench mirror | 15 corner points and 40 samples | 25 | 0.5 |
 | signoff primitives: faults, mirror_short_finger | 1 rebuild, 15 corner points | 16 | 0.5 |
 | whole `.ci/run` | | 101 | |

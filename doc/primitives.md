@@ -74,13 +74,16 @@ areas are those of `signoff run signoff/primitives.toml` on this issue's last co
 | row_n18_large | n18 | 2 | 0.5 | DAABBAAD | 63.9 |
 | row_p18_small | p18 | 0.42 | 0.15 | DAAD | 19.8 |
 | row_p18_large | p18 | 2 | 0.5 | DAABBAAD | 64.4 |
+| row_n18_three | n18 | 0.42 | 0.15 | DABCABCD | 50.2 |
 | mirror_n5_1x4 | n5 | 2 | 4 | 1:4 | 320.6 |
 | mirror_p5_1x8 | p5 | 2 | 1 | 1:8 | 169.8 |
 | mirror_nnat_1x4 | nnat | 2 | 0.9 | 1:4 | 98.1 |
 | mirror_n18_1x2 | n18 | 1 | 0.5 | 1:2 | 41.5 |
 | mirror_p18_1x4 | p18 | 1 | 0.5 | 1:4 | 57.4 |
+| mirror_n18_1x3 | n18 | 0.425 | 0.155 | 1:3 | 34.8 |
 
-DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction pass on every cell.
+DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction pass on every cell. `mirror_n18_1x3`
+takes the path for two odd sides, with diffusion breaks, at a length that is an odd number of grid steps.
 
 ## Mirror ratio
 
