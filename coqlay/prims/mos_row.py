@@ -1,10 +1,4 @@
-"""One row of unit fingers sharing diffusion.
-
-The row is drawn bottom to top as: body rail on met1 over the tap strip, one met2 track for each
-source or drain net, the diffusion with its fingers, the poly contacts, and one met2 track for each
-gate net. A net that has both a gate track and a source or drain track, or that is the body, is
-joined by a met1 riser at the right end of the row.
-"""
+"""One row of unit fingers sharing diffusion."""
 
 import re
 from dataclasses import dataclass
