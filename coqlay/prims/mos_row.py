@@ -133,6 +133,16 @@ def islands(fingers):
     return groups
 
 
+def strap_down(cell, x, top, net, body, sd_y):
+    """A met1 column from `top` down to the net's track, or onto the body rail."""
+    if net == body:
+        bottom = 0
+    else:
+        bottom = sd_y[net] - VIA // 2 - VIA_END
+        cell.paint("via1", Rect.centred(x, sd_y[net], VIA, VIA))
+    cell.paint("metal1", Rect(x - half(COLUMN), bottom, x - half(COLUMN) + COLUMN, top))
+
+
 def pitch_of(l):
     pad = max(l, RULES["licon.1"] + 2 * RULES["licon.8"])
     gap = max(2 * RULES["licon.11"] + RULES["licon.1"], COLUMN + RULES["met1.2"] - l, pad + RULES["poly.2"] - l)
@@ -235,24 +245,12 @@ def draw(name, flavour, w, l, pattern, nets=None, body="b", ports=None, source=N
         cell.paint("locali", contact.grow(0, RULES["li.5"]))
         cell.paint(fl.diffc, contact)
         cell.paint("viali", contact)
-        centre = (x0 + x1) // 2
-        if net == body:
-            bottom = 0
-        else:
-            bottom = sd_y[net] - VIA // 2 - VIA_END
-            cell.paint("via1", Rect.centred(centre, sd_y[net], VIA, VIA))
-        cell.paint("metal1", Rect(centre - COLUMN // 2, bottom, centre + COLUMN // 2, y_top))
+        strap_down(cell, (x0 + x1) // 2, y_top, net, body, sd_y)
 
     # risers
     for net, rx in riser_x.items():
-        top = gate_y[net] + VIA // 2 + VIA_END
         cell.paint("via1", Rect.centred(rx, gate_y[net], VIA, VIA))
-        if net == body:
-            bottom = 0
-        else:
-            bottom = sd_y[net] - VIA // 2 - VIA_END
-            cell.paint("via1", Rect.centred(rx, sd_y[net], VIA, VIA))
-        cell.paint("metal1", Rect(rx - COLUMN // 2, bottom, rx + COLUMN // 2, top))
+        strap_down(cell, rx, gate_y[net] + VIA // 2 + VIA_END, net, body, sd_y)
 
     # tracks
     track_rects = {}
