@@ -15,8 +15,13 @@ W, L, REFERENCE, OUTPUT, FINGER_CURRENT = 2, 4, 2, 8, 5e-6
 
 
 @pytest.fixture(scope="module")
-def gm_id():
+def gm_pair():
     return gm_over_id("n5", W, L, FINGER_CURRENT)
+
+
+@pytest.fixture(scope="module")
+def gm_id(gm_pair):
+    return gm_pair[0]
 
 
 def test_sizes_are_the_gallery_mirror():
@@ -27,8 +32,13 @@ def test_sizes_are_the_gallery_mirror():
 
 
 def test_gm_id_is_moderate_inversion(gm_id):
-    # square law at 5 uA gives about 4 /V for this finger; weak inversion would be near 25 /V
+    # weak inversion would be near 25 /V
     assert 2 < gm_id < 10
+
+
+def test_gm_id_matches_finite_difference(gm_pair):
+    model, difference = gm_pair
+    assert difference == pytest.approx(model, rel=0.03)
 
 
 def test_hand_spread_matches_mismatch_run(gm_id):

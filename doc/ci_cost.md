@@ -8,7 +8,7 @@ issue's last commits on 2026-12-19, run with an empty HOME and held to two cores
 |---|---|---|---|
 | virtual environment and pip install | 1 | 33 | |
 | make prims (17 cells through Magic) | 17 | 6 | 0.3 |
-| pytest | 177 tests, 1 ngspice run | 10 | 6.3 for the ngspice run |
+| pytest | 178 tests, 1 ngspice run | 10 | 6.3 for the ngspice run |
 | signoff primitives: drc | 17 cells | 25 | |
 | signoff primitives: lvs | 17 cells | 18 | |
 | signoff primitives: pex | 17 cells | 18 | |

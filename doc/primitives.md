@@ -103,7 +103,8 @@ same drain voltage, and the extracted netlist carries no stress terms.
 The spread was compared with a Pelgrom figure. The kit's models give only a threshold mismatch,
 8.2 mV um / sqrt(W L) for nfet_g5v0d10v5, to every finger on its own. The reference holds 2 fingers and the
 output 8, so the ratio spreads by (gm/Id) 8.2 mV um / sqrt(W L) sqrt(1/2 + 1/8). An ngspice operating point of
-one 2 um by 4 um finger at 5 uA, tt and 27 C, gives gm/Id = 4.07 /V, and the hand figure is 0.93 %. The 99 %
+one 2 um by 4 um finger at 5 uA, tt and 27 C, gives gm/Id = 4.07 /V from the model, and a finite difference
+of the same run over a 1 % current step gives 4.09 /V. The hand figure is 0.93 %. The 99 %
 chi-square interval of the sigma of 40 samples is 0.68 to 1.23 %, which holds the hand figure and excludes half
 and twice it. `tests/test_mirror_hand.py` repeats this comparison.
 
