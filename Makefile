@@ -47,7 +47,7 @@ signoff: prims fresh-netlists
 	  tail -n 1 build/$$(basename $$config .toml).signoff.txt | grep -q -E '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; exit $$status
 
-test: $(VENV)/ready prims
+test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 	@echo "signoff/pending:"; cat signoff/pending

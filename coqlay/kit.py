@@ -129,11 +129,6 @@ def flavour(name):
         raise KitError("flavour", f"'{name}' is not a flavour of {NAME} (known: {known})") from None
 
 
-def snap(value):
-    """Round a length in nm to the manufacturing grid."""
-    return GRID * round(value / GRID)
-
-
 def um(value, parameter="length"):
     """A length in um, as given by a caller, to integer nm on the grid."""
     try:

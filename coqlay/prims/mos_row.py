@@ -49,15 +49,18 @@ def devices_of(pattern):
     return seen
 
 
-def check_pattern(pattern, nets, body):
+def check_pattern(pattern):
     if not isinstance(pattern, str) or not pattern:
         raise KitError("pattern", "must be a non-empty string of device letters")
     bad = sorted(set(ch for ch in pattern if not ("A" <= ch <= "Z")))
     if bad:
         raise KitError("pattern", f"'{''.join(bad)}' are not device letters A to Z")
-    devices = devices_of(pattern)
-    if not devices:
+    if not devices_of(pattern):
         raise KitError("pattern", "holds only dummies")
+
+
+def check_nets(pattern, nets, body):
+    devices = devices_of(pattern)
     if not NET.match(str(body)):
         raise KitError("body", f"'{body}' is not a net name")
     for dev in devices:
@@ -156,10 +159,9 @@ def draw(name, flavour, w, l, pattern, nets=None, body="b", ports=None, source=N
     fl = get_flavour(flavour)
     w, l = um(w, "w"), um(l, "l")
     check_size(fl, w, l)
-    if not isinstance(pattern, str) or not pattern:
-        raise KitError("pattern", "must be a non-empty string of device letters")
+    check_pattern(pattern)
     nets = default_nets(pattern) if nets is None else dict(nets)
-    check_pattern(pattern, nets, body)
+    check_nets(pattern, nets, body)
     cell = Cell(name, source or f"mos_row({flavour!r}, {w / 1000:g}, {l / 1000:g}, {pattern!r})")
 
     fingers = orient(pattern, nets, body)
