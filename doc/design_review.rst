@@ -25,8 +25,9 @@ built and the named run passes.
      - Nothing tells the domains when the regulator can carry their current.
      - With the followers off, 1 mA of imbalance on 34 pF moves vint by 29.4 mV/ns, so a domain passes
        1.98 V about 11 ns after the logic starts.
-     - midrail_reg gets a 3.3 V output ``ready``, low until the followers regulate. The domains stay in reset
-       with their clocks stopped until it rises, and the en-low clamp stays on until then.
+     - midrail_reg gets ``ready_top`` and ``ready_bot``, each on its own domain's rails, low until the
+       followers regulate and latched until en falls. The domains stay in reset with their clocks stopped until
+       they rise, and the domain clamps stay on until then. The locked row startup_vint_ready now holds it.
      - ``brief:block:regulator_core``
    * - S2
      - A meter on vref_mon moves vint, because every tap of one ladder shares its current.
@@ -39,8 +40,8 @@ built and the named run passes.
      - Phase margin is checked only with domains that add no capacitance.
      - With gm1 + gm2 = 8 mS the output pole is 33.5 MHz on 38 pF and 9.2 MHz on 138 pF, which takes a design
        that just meets 45 deg down to about 25 deg.
-     - The datasheet states the largest domain capacitance allowed on vint. The loop and step benches run with
-       none and with that value, to the same 45 deg and 90 mV.
+     - The loop and step benches take ``cdom``. The later review (T1) set the range to 0 to 1 nF, and the
+       locked rows pm_cdom and step_pp_cdom run at 100 pF and 1 nF to the same 45 deg and 90 mV.
      - ``brief:bench:loop``, ``brief:bench:step``
    * - S4
      - Selecting vint on the test mux draws over 3 mA from the live node.
@@ -53,6 +54,6 @@ built and the named run passes.
      - The start-up bench passes with the en-low clamp missing.
      - With imis = 0 the decap holds vint at 1.65 V whatever the clamp does. On a chip 1 uA on 34 pF moves
        vint by 29.4 mV/us, so a domain passes 1.98 V after about 11 us of en low.
-     - The start-up bench applies imis of +1 uA and then -1 uA while the followers are off, holds en low for
-       100 us, and reports the worst of both.
+     - The start-up bench holds operating points with en low at imis of +50 uA and -50 uA, the leakage
+       imbalance that the later review (T3, U2) found for two large domains at 125 C, and reports the worst.
      - ``brief:bench:startup``
