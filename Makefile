@@ -7,7 +7,7 @@ CONFIGS = $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES = mirror
 
-.PHONY: prims netlists fresh-netlists signoff test clean
+.PHONY: prims rings netlists fresh-netlists signoff judge test clean
 
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must hold sky130A)
@@ -19,12 +19,19 @@ $(VENV)/ready: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
+# each cell's Tcl saves NAME.mag and writes NAME.gds for the rings check
 prims:
 	$(GENERATE) -m coqlay.prims.gallery build/prims
 	cd build/prims && for cell in $$(cat gallery.list); do \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $$cell.tcl > $$cell.magic.log 2>&1 && test -s $$cell.mag \
-	    || { echo "magic failed on $$cell, see build/prims/$$cell.magic.log"; exit 1; }; \
+	    && test -s $$cell.gds || { echo "magic failed on $$cell, see build/prims/$$cell.magic.log"; exit 1; }; \
 	done
+
+# the bare cells of the gallery have no ring by design, and the check must find each of them lacking
+rings: $(VENV)/ready
+	test -s build/prims/gallery.list || { echo "no build/prims/gallery.list: run make prims first"; exit 1; }
+	$(PYTHON) -m coqlay.checks.rings --bare build/prims/gallery.bare \
+	  $$(sed 's|.*|build/prims/&.gds|' build/prims/gallery.list)
 
 # xschem writes an absolute sch_path line, which would differ between checkouts
 fresh-netlists:
@@ -40,16 +47,22 @@ fresh-netlists:
 netlists: fresh-netlists
 	for bench in $(BENCHES); do cp build/netlists/$$bench.deck benches/$$bench.sp; done
 
-signoff: prims fresh-netlists
+# signoff on every configuration, with what is built
+judge:
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config > build/$$(basename $$config .toml).signoff.txt 2>&1; \
 	  grep -v '^figures:' build/$$(basename $$config .toml).signoff.txt; \
 	  tail -n 1 build/$$(basename $$config .toml).signoff.txt | grep -q -E '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; exit $$status
 
+signoff: prims fresh-netlists
+	$(MAKE) judge
+
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) signoff
+	$(MAKE) prims fresh-netlists
+	$(MAKE) rings
+	$(MAKE) judge
 	@echo "signoff/pending:"; cat signoff/pending
 
 clean:

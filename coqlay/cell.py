@@ -64,6 +64,18 @@ class Cell:
     def device(self, *args, **kwargs):
         self.devices.append(Device(*args, **kwargs))
 
+    def place(self, other, dx, dy, prefix, nets=None):
+        """Copy another cell's shapes and devices in flat, moved by dx, dy, with nets renamed by `nets`.
+
+        Its pins are left out.
+        """
+        nets = nets or {}
+        for layer, rect in other.shapes:
+            self.paint(layer, rect.moved(dx, dy))
+        for dev in other.devices:
+            d, g, s, b = (nets.get(net, net) for net in (dev.d, dev.g, dev.s, dev.b))
+            self.devices.append(Device(f"{prefix}{dev.name}", dev.model, d, g, s, b, dev.w, dev.l))
+
     @property
     def bbox(self):
         return bounds(rect for _, rect in self.shapes)

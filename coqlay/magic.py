@@ -28,5 +28,5 @@ def render(cell):
             f"port make {index}",
             f"port class {pin.magic_class}",
         ]
-    lines += [f"save {cell.name}", "quit -noprompt", ""]
+    lines += [f"save {cell.name}", f"gds write {cell.name}.gds", "quit -noprompt", ""]
     return "\n".join(lines)

@@ -55,11 +55,13 @@ def test_gallery_views_agree(cell):
              for i, line in enumerate(tcl_lines) if line.startswith("port make ")]
     assert ports == [(name, k) for k, name in enumerate(pin_names, start=1)]
 
-    model = FLAVOURS[cell.name.split("_")[1]].model
     devices = device_lines(spice)
     assert devices
-    for tokens in devices:
-        assert tokens[5] == model
+    models = {fl.model for fl in FLAVOURS.values()}
+    assert {tokens[5] for tokens in devices} <= models
+    flavour = cell.name.split("_")[1]
+    if flavour in FLAVOURS:
+        assert {tokens[5] for tokens in devices} == {FLAVOURS[flavour].model}
 
 
 # unit and dummy counts

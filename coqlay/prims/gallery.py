@@ -2,11 +2,14 @@
 
 import sys
 
+from .diffpair import diffpair
+from .dnw import enclose, top_load
+from .guardring import ringed
 from .mirror import mirror
 from .mos_row import mos_row
 
 
-def cells():
+def rows():
     return [
         mos_row("n5", 1, 0.5, "DAAD", name="row_n5_small"),
         mos_row("n5", 4, 1, "DAABBAAD", name="row_n5_large"),
@@ -19,23 +22,58 @@ def cells():
         mos_row("p18", 0.42, 0.15, "DAAD", name="row_p18_small"),
         mos_row("p18", 2, 0.5, "DAABBAAD", name="row_p18_large"),
         mos_row("n18", 0.42, 0.15, "DABCABCD", name="row_n18_three"),
-        mirror("n5", 2, 4, (1, 4)),
-        mirror("p5", 2, 1, (1, 8)),
-        mirror("nnat", 2, 0.9, (1, 4)),
-        mirror("n18", 1, 0.5, (1, 2)),
-        mirror("p18", 1, 0.5, (1, 4)),
-        mirror("n18", 0.425, 0.155, (1, 3)),
     ]
+
+
+def mirrors():
+    return [
+        ("n5", mirror("n5", 2, 4, (1, 4))),
+        ("p5", mirror("p5", 2, 1, (1, 8))),
+        ("nnat", mirror("nnat", 2, 0.9, (1, 4))),
+        ("n18", mirror("n18", 1, 0.5, (1, 2))),
+        ("p18", mirror("p18", 1, 0.5, (1, 4))),
+        ("n18", mirror("n18", 0.425, 0.155, (1, 3))),
+    ]
+
+
+def pairs():
+    sizes = {"n5": ((1, 0.5), (4, 1)), "p5": ((1, 0.5), (4, 1)), "nnat": ((1, 0.5), (4, 0.9)),
+             "n18": ((0.42, 0.15), (4, 0.5)), "p18": ((0.42, 0.15), (4, 0.5))}
+    made = []
+    for flavour, (small, large) in sizes.items():
+        made.append((flavour, diffpair(flavour, *small, units=1, name=f"pair_{flavour}_small")))
+        made.append((flavour, diffpair(flavour, *large, units=2, name=f"pair_{flavour}_large")))
+    return made
+
+
+def enclosures():
+    return [
+        top_load(),
+        enclose(mirror("n18", 1, 0.5, (1, 2)), "vint", "vdd", "dnw_n18_1x2", nets={"vss": "vint"}),
+    ]
+
+
+def gallery():
+    """Every cell, and the names of the bare ones, which are drawn without a ring for use inside one."""
+    parts = mirrors() + pairs()
+    bare = rows() + [cell for _, cell in parts]
+    rung = [ringed(cell, flavour) for flavour, cell in parts]
+    return bare + rung + enclosures(), [cell.name for cell in bare]
+
+
+def cells():
+    return gallery()[0]
 
 
 def main(argv):
     folder = argv[1] if len(argv) > 1 else "build/prims"
-    names = []
-    for cell in cells():
+    made, bare = gallery()
+    for cell in made:
         cell.write(folder)
-        names.append(cell.name)
     with open(f"{folder}/gallery.list", "w") as out:
-        out.write("\n".join(names) + "\n")
+        out.write("\n".join(cell.name for cell in made) + "\n")
+    with open(f"{folder}/gallery.bare", "w") as out:
+        out.write("\n".join(bare) + "\n")
 
 
 if __name__ == "__main__":

@@ -49,13 +49,13 @@ def devices_of(pattern):
     return seen
 
 
-def check_pattern(pattern):
+def check_pattern(pattern, dummy_row=False):
     if not isinstance(pattern, str) or not pattern:
         raise KitError("pattern", "must be a non-empty string of device letters")
     bad = sorted(set(ch for ch in pattern if not ("A" <= ch <= "Z")))
     if bad:
         raise KitError("pattern", f"'{''.join(bad)}' are not device letters A to Z")
-    if not devices_of(pattern):
+    if not dummy_row and not devices_of(pattern):
         raise KitError("pattern", "holds only dummies")
 
 
@@ -126,10 +126,11 @@ def _orient(pattern, nets, body):
     return [Finger(ch, *options[i][k]) for i, (ch, k) in enumerate(zip(pattern, chosen))]
 
 
-def islands(fingers):
+def islands(fingers, breaks=()):
+    """Runs of fingers on one diffusion; `breaks` forces a break before those finger indexes."""
     groups = [[fingers[0]]]
-    for finger in fingers[1:]:
-        if finger.left == groups[-1][-1].right:
+    for i, finger in enumerate(fingers[1:], start=1):
+        if finger.left == groups[-1][-1].right and i not in breaks:
             groups[-1].append(finger)
         else:
             groups.append([finger])
@@ -154,18 +155,23 @@ def pitch_of(l):
     return l + step * -(-gap // step)
 
 
-def draw(name, flavour, w, l, pattern, nets=None, body="b", ports=None, source=None):
-    """Draw the row; returns the cell and the gate centres of each device in nm."""
+def draw(name, flavour, w, l, pattern, nets=None, body="b", ports=None, source=None, dummy_row=False,
+         breaks=()):
+    """Draw the row; returns the cell and the gate centres of each device in nm.
+
+    The cell also carries its tracks (net and met2 rectangle), its body rail and its right edge, for
+    primitives that stack rows.
+    """
     fl = get_flavour(flavour)
     w, l = um(w, "w"), um(l, "l")
     check_size(fl, w, l)
-    check_pattern(pattern)
+    check_pattern(pattern, dummy_row)
     nets = default_nets(pattern) if nets is None else dict(nets)
     check_nets(pattern, nets, body)
     cell = Cell(name, source or f"mos_row({flavour!r}, {w / 1000:g}, {l / 1000:g}, {pattern!r})")
 
     fingers = orient(pattern, nets, body)
-    groups = islands(fingers)
+    groups = islands(fingers, breaks)
 
     # horizontal plan
     pitch = pitch_of(l)
@@ -256,10 +262,15 @@ def draw(name, flavour, w, l, pattern, nets=None, body="b", ports=None, source=N
 
     # tracks
     track_rects = {}
+    cell.tracks = []
     for net, y in list(sd_y.items()) + list(gate_y.items()):
         rect = Rect(0, y - TRACK // 2, x_end, y - TRACK // 2 + TRACK)
         cell.paint("metal2", rect)
         track_rects.setdefault(net, rect)
+        cell.tracks.append((net, rect))
+    cell.rail = rail
+    cell.x_end = x_end
+    cell.diffusion = (y_diff, y_top)
 
     if fl.well:
         enc = fl.well_enclosure

@@ -1,0 +1,236 @@
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# gds layer and datatype as the sky130A tech file's cifoutput writes them
+LAYERS = {
+    "nwell": (64, 20),
+    "dnwell": (64, 18),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "hvi": (75, 20),
+    "licon1": (66, 44),
+    "li1": (67, 20),
+    "met1": (68, 20),
+}
+
+GDS_HEADER = b"\x00\x06\x00\x02"
+SHOWN = 5
+
+
+class CheckError(Exception):
+    pass
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"no GDS at {path}")
+    with open(path, "rb") as stream:
+        if stream.read(4) != GDS_HEADER:
+            raise CheckError(f"{path} is not a GDS file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CheckError(f"{path} can't be read: {str(error).splitlines()[0]}") from None
+
+    tops = layout.top_cells()
+    if not tops:
+        raise CheckError(f"{path} has no top cell")
+    if len(tops) > 1:
+        raise CheckError(f"{path} has {len(tops)} top cells ({', '.join(sorted(cell.name for cell in tops))})")
+    top = tops[0]
+    if top.name != path.stem:
+        raise CheckError(f"top cell {top.name} is not named after the file")
+
+    if all(db.Region(top.begin_shapes_rec(index)).is_empty() for index in layout.layer_indexes()):
+        raise CheckError("no shapes")
+    layers = {}
+    for name, (number, datatype) in LAYERS.items():
+        index = layout.find_layer(db.LayerInfo(number, datatype))
+        region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
+        # keep shapes that touch only at a corner apart, so a ring closed at a single point stays open
+        region.min_coherence = True
+        layers[name] = region.merged()
+    return layout.dbu, layers
+
+
+def holes(polygon):
+    return [db.Region(db.Polygon(list(polygon.each_point_hole(n)))) for n in range(polygon.holes())]
+
+
+def within(inner, outer):
+    return (inner - outer).is_empty()
+
+
+def ringed(gate, taps):
+    return any(within(gate, hole) for ring in taps.each() for hole in holes(ring))
+
+
+def gate_problem(gate, layers, wells):
+    """(kind, message) for a gate that fails or can't be judged, None for a ringed one."""
+    p_plus = within(gate, layers["psdm"])
+    n_plus = within(gate, layers["nsdm"])
+    if p_plus and n_plus:
+        return "error", "gate at {} um is under both psdm and nsdm"
+    if not (p_plus or n_plus):
+        return "error", "gate at {} um is not wholly under psdm or nsdm"
+
+    well = next((well for well in wells if within(gate, well)), None)
+    outside = (gate & layers["nwell"]).is_empty()
+    if well is None and not outside:
+        return "error", "gate at {} um straddles an n-well edge"
+    if p_plus and outside:
+        return "error", "p+ gate at {} um is outside every n-well"
+    if n_plus and not outside:
+        return "error", "n+ gate at {} um is inside an n-well"
+
+    if p_plus:
+        taps = layers["tap"] & layers["nsdm"] & well
+        if not ringed(gate, taps):
+            return "fail", "no closed n-well ring in the n-well holding the PMOS gate at {} um"
+    else:
+        taps = (layers["tap"] & layers["psdm"]) - layers["nwell"]
+        if not ringed(gate, taps):
+            return "fail", "no closed p+ ring around the NMOS gate at {} um"
+    return None
+
+
+def dnwell_ringed(region, nwell):
+    # the edge must lie strictly inside the n-well, so a band one database unit to each side of it must be covered
+    band = region.sized(1) - region.sized(-1)
+    if not within(band, nwell):
+        return False
+    loops = nwell.interacting(band)
+    return any(not (hole & region).is_empty() for loop in loops.each() for hole in holes(loop))
+
+
+def place(box, dbu):
+    centre = box.center()
+    return f"{centre.x * dbu:.3f}, {centre.y * dbu:.3f}"
+
+
+def findings(dbu, layers):
+    """Failures and undecided cases as (kind, message), the gates of one diffusion island reported together."""
+    wells = [db.Region(polygon) for polygon in layers["nwell"].each()]
+    diffs = [db.Region(polygon) for polygon in layers["diff"].each()]
+    groups = {}
+    for polygon in (layers["poly"] & layers["diff"]).each():
+        gate = db.Region(polygon)
+        problem = gate_problem(gate, layers, wells)
+        if problem is None:
+            continue
+        row = next(n for n, diff in enumerate(diffs) if within(gate, diff))
+        key = problem + (row,)
+        groups[key] = groups.get(key, db.Region()) + gate
+
+    found = [(kind, message.format(place(gates.bbox(), dbu)), gates.bbox())
+             for (kind, message, _), gates in groups.items()]
+    for polygon in layers["dnwell"].each():
+        if not dnwell_ringed(db.Region(polygon), layers["nwell"]):
+            box = polygon.bbox()
+            found.append(("fail", f"deep n-well at {place(box, dbu)} um has no n-well ring over its edge", box))
+    found.sort(key=lambda item: (item[2].center().x, item[2].center().y))
+    return [(kind, message) for kind, message, _ in found]
+
+
+def shorten(messages):
+    if len(messages) <= SHOWN:
+        return messages
+    return messages[:SHOWN] + [f"and {len(messages) - SHOWN} more"]
+
+
+def judge(path):
+    """(verdict, reasons) for one GDS, the verdict being PASS, FAIL or ERROR."""
+    try:
+        dbu, layers = load(path)
+        found = findings(dbu, layers)
+    except CheckError as error:
+        return "ERROR", [str(error)]
+    except Exception as error:
+        return "ERROR", [f"check crashed: {type(error).__name__}: {error}"]
+
+    errors = [message for kind, message in found if kind == "error"]
+    failures = [message for kind, message in found if kind == "fail"]
+    if errors:
+        return "ERROR", shorten(errors)
+    if failures:
+        return "FAIL", shorten(failures)
+    if (layers["poly"] & layers["diff"]).is_empty() and layers["dnwell"].is_empty():
+        return "PASS", ["no MOS gate, no deep n-well"]
+    return "PASS", []
+
+
+def read_bare(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CheckError(f"bare file can't be read: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise CheckError("bare file is not text") from None
+    names = []
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        if not re.fullmatch(r"[\w$.-]+", line):
+            raise CheckError(f"bare file line {number} is not one cell name: {line!r}")
+        names.append(line)
+    return list(dict.fromkeys(names))
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python -m coqlay.checks.rings",
+                                     description="fail a sky130A GDS whose MOS gates or deep n-wells lack guard rings")
+    parser.add_argument("--bare", metavar="FILE", help="cells drawn without rings, one name a line")
+    parser.add_argument("gds", nargs="+", metavar="GDS")
+    arguments = parser.parse_args(argv)
+
+    counts = {"PASS": 0, "BARE": 0, "FAIL": 0, "ERROR": 0}
+    cells = 0
+
+    def report(verdict, name, reasons):
+        counts[verdict] += 1
+        if verdict == "PASS":
+            print(f"PASS {name}" + (f" ({'; '.join(reasons)})" if reasons else ""))
+        else:
+            print(f"{verdict} {name}: {'; '.join(reasons)}")
+
+    bare = []
+    if arguments.bare:
+        try:
+            bare = read_bare(arguments.bare)
+        except CheckError as error:
+            report("ERROR", arguments.bare, [str(error)])
+            bare = None
+
+    if bare is not None:
+        names = [Path(path).stem for path in arguments.gds]
+        for path, name in zip(arguments.gds, names):
+            verdict, reasons = judge(path)
+            if name in bare and verdict == "FAIL":
+                verdict = "BARE"
+            elif name in bare and verdict == "PASS":
+                verdict, reasons = "FAIL", ["bare cell has every ring"]
+            report(verdict, name, reasons)
+        absent = [name for name in bare if name not in names]
+        for name in absent:
+            report("ERROR", name, ["bare cell has no GDS given"])
+        cells = len(names) + len(absent)
+
+    print(f"rings: {cells} cells, {counts['PASS']} passed, {counts['BARE']} bare as expected, "
+          f"{counts['FAIL']} failed, {counts['ERROR']} errors")
+    if counts["ERROR"]:
+        return 2
+    return 1 if counts["FAIL"] else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
