@@ -46,9 +46,9 @@ def diffpair(flavour, w, l, units=1, dummies=1, name=None):
     if breaks != breaks_of(active[1][2]):
         raise KitError("units", "the two rows of the centroid break their diffusion at different fingers")
     width = len(active[0][2])
-    dummy, _, _ = mos_row.draw(f"{name}_dummy", flavour, w, l, DUMMY * width, body=body, ports=[body],
-                               dummy_row=True, breaks=breaks)
-    rows = [(dummy, {})] + [(row, centres) for row, centres, _ in active] + [(dummy, {})]
+    dummy, dummy_centres, _ = mos_row.draw(f"{name}_dummy", flavour, w, l, DUMMY * width, body=body,
+                                           ports=[body], dummy_row=True, breaks=breaks)
+    rows = [(dummy, dummy_centres)] + [(row, centres) for row, centres, _ in active] + [(dummy, dummy_centres)]
 
     cell = Cell(name, source)
     placed = []
