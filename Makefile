@@ -5,7 +5,8 @@ GENERATE = python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES = mirror
+JOBS := $(shell nproc)
+BENCHES = mirror pair_n5 pair_p18
 
 .PHONY: prims rings netlists fresh-netlists signoff judge test clean
 
@@ -22,10 +23,9 @@ $(VENV)/ready: requirements.txt
 # each cell's Tcl saves NAME.mag and writes NAME.gds for the rings check
 prims:
 	$(GENERATE) -m coqlay.prims.gallery build/prims
-	cd build/prims && for cell in $$(cat gallery.list); do \
-	  magic -dnull -noconsole -rcfile $(MAGICRC) $$cell.tcl > $$cell.magic.log 2>&1 && test -s $$cell.mag \
-	    && test -s $$cell.gds || { echo "magic failed on $$cell, see build/prims/$$cell.magic.log"; exit 1; }; \
-	done
+	cd build/prims && xargs -a gallery.list -P $(JOBS) -I CELL sh -c \
+	  'magic -dnull -noconsole -rcfile $(MAGICRC) CELL.tcl > CELL.magic.log 2>&1 && test -s CELL.mag && test -s CELL.gds \
+	    || { echo "magic failed on CELL, see build/prims/CELL.magic.log"; exit 255; }'
 
 # the bare cells of the gallery have no ring by design, and the check must find each of them lacking
 rings: $(VENV)/ready

@@ -110,3 +110,42 @@ and twice it. `tests/test_mirror_hand.py` repeats this comparison.
 
 The planted fault `mirror_short_finger` drops one of the 8 output fingers. The hand figure is -1/8 = -12.5 %,
 and the fault's run of mirror_ratio printed -12.5 % at all 15 corner points.
+
+## Pair offset
+
+The testbenches `xschem/pair_n5_tb.sch` and `xschem/pair_p18_tb.sch` measure the input offset of
+`pair_n5_large_ring` and `pair_p18_large_ring`. An ideal 20 uA tail source gives each side 10 uA, both drains are
+held at one voltage through 0 V sources that read the two drain currents, and gb sits at a fixed common mode. A DC
+sweep of v(ga) - v(gb) from -50 to +50 mV in 201 points finds the input at which the drain currents are equal, and
+the bench prints it as `vos_mv` in mV. A sweep that never crosses fails the measure, which voids the run.
+
+| bench | supply | gb | drains | tail (five corners) | gm/Id |
+|---|---|---|---|---|---|
+| pair_n5 | {vdd}, 3.3 V | vdd/2 | vdd - 0.9 V | 0.55 to 0.68 V | 17.8 to 18.1 /V |
+| pair_p18 | own 1.8 V source | 0.3 V | 0.5 V | 1.34 to 1.42 V | 16.6 to 16.7 /V |
+
+The drain voltages stand for a mirror load of the other polarity, one gate-source drop from its rail. The p18
+pair is rated for 1.8 V, so its bench does not use {vdd} and every terminal stays between 0 and 1.8 V. The tail
+and gm/Id columns are from an ngspice operating point of each bench on the schematic netlist, at the five corners
+and 27 C. Both pairs run in moderate inversion, with Vdsat under 90 mV against at least 0.84 V across drain and
+source.
+
+| row | limit | result | where |
+|---|---|---|---|
+| pair_offset_n5 (stretch) | sigma at most 3.3 mV | sigma 2.40 mV, -6.37 to +3.75 mV, mean -0.28 mV | tt, 40 samples |
+| pair_offset_p18 (stretch) | sigma at most 3.3 mV | sigma 2.09 mV, -4.39 to +4.77 mV, mean -0.23 mV | tt, 40 samples |
+
+The limit puts 3 sigma at the 10 mV that the regulator's quiescent budget assumes for an amplifier input pair.
+The figures are from `signoff run signoff/primitives.toml --only spec` on 2026-12-20, on the extracted netlists,
+and are kept in `tests/fixtures/primitives_values.csv`. signoff's `values.csv` holds only the sigma of a row with
+`statistic = "sigma"`, so the 40 samples of each bench were copied into the fixture from the run logs. On the
+schematic netlists, `signoff sim` with 40 samples gave a sigma of 2.17 mV (n5) and 2.09 mV (p18). The samples
+differ from those of the extracted netlists because the extracted devices, dummies included, come in another
+order and draw other values from the same seeds.
+
+The kit's models give both devices only a threshold mismatch, A_VT / sqrt(W L) for every finger on its own, with
+A_VT = 8.2 mV um for nfet_g5v0d10v5 and 5.856 mV um for pfet_01v8. With n fingers a device, the offset spreads by
+sqrt(2) A_VT / sqrt(W L n), which is 2.05 mV for the n5 pair (4 um by 1 um, 8 fingers) and 2.07 mV for the p18
+pair (4 um by 0.5 um, 8 fingers). The 99 % chi-square intervals of the sigma of 40 samples are 1.85 to 3.35 mV
+(n5) and 1.62 to 2.92 mV (p18). Each holds its hand figure and excludes half and twice it. Both means lie within
+3 sigma / sqrt(40) of zero. `tests/test_pair_hand.py` repeats this comparison.

@@ -9,3 +9,9 @@ fails CI.
 | mirror with both sides odd (1:1, 1:3, 3:5) | no palindrome of two-finger units exists, so the fingers are spread one by one and the row takes diffusion breaks next to the odd runs. The centroids still coincide, but the fingers beside a break see other diffusion edges than the rest. | `coqlay/prims/mirror.py` |
 | stress effects in the ratio | the extracted netlist carries no sa, sb or well-proximity terms, so mirror_ratio reads 0 % at every corner (the tt run of 2026-12-19 gave at most 2.5e-10 %). The figure can't show a systematic error from finger position. | `benches/mirror.sp` |
 | mos_row default name | a row drawn without a name is named from its flavour, W, L and pattern only, so two rows that differ only in their nets would write the same files. The gallery names every cell. | `coqlay/prims/mos_row.py` |
+| varactor under the rings check | poly over n+ diffusion inside an n-well, as in a cap_var varactor, is reported as an error ("n+ gate inside an n-well"), because the check only knows MOS gates. No Coqlay cell holds one yet. | `coqlay/checks/rings.py` |
+| n+ ring partly outside its n-well | the n+ tap is cut to the n-well that holds the PMOS before the closure test, so a ring that runs partly outside the well passes when the part inside still closes. | `coqlay/checks/rings.py` |
+| tap under both implants | a tap region under both psdm and nsdm counts as a p+ ring and as an n+ ring. Magic does not write such a tap from Coqlay's layers. | `coqlay/checks/rings.py` |
+| ring closure only | the rings check tests that a ring is closed and holds the devices. It does not look at the ring's contacts, metal, net or distance, so an unconnected ring passes it. lvs ties each gallery ring to its body pin. | `coqlay/checks/rings.py` |
+| rings check on large blocks | each failing gate is tested against every tap polygon, which takes 0.35 s for the 45 gallery cells and may be slow on a whole regulator. | `coqlay/checks/rings.py` |
+| lone guardring cell | a ring with nothing inside holds no device, and signoff's lvs refuses a schematic with no device, so `guardring()` alone is not in the gallery. The ring is signed off inside the 16 ringed cells and the two deep n-well cells. | `coqlay/prims/guardring.py` |
