@@ -138,3 +138,31 @@ def um(value, parameter="length"):
     if nm % GRID:
         raise KitError(parameter, f"{value} um is off the {GRID} nm grid")
     return nm
+
+# GDS layer and datatype as Magic writes them (the cifoutput section of the kit's Magic tech file)
+GDS_LAYERS = {
+    "nwell": (64, 20),
+    "dnwell": (64, 18),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "hvi": (75, 20),
+    "licon1": (66, 44),
+    "li1": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+}
+
+# text and pin label layers Magic writes for each routing layer
+GDS_LABELS = {
+    "li1": ((67, 5), (67, 16)),
+    "met1": ((68, 5), (68, 16)),
+    "met2": ((69, 5), (69, 16)),
+    "met3": ((70, 5), (70, 16)),
+}

@@ -6,22 +6,29 @@ import klayout.db as db
 import pytest
 
 from coqlay.checks import rings
-from coqlay.checks.rings import LAYERS, judge, main
+from coqlay.checks.rings import LABELS, LAYERS, judge, main
 
 CASES = Path(__file__).parent / "cases" / "rings"
 ROOT = Path(__file__).parent.parent
 
 
-def rectangles(case):
-    shapes = []
+def shapes(case):
+    """(gds layer, box or text) for each line, a rectangle being "layer x1 y1 x2 y2" and a label "label layer text x y"
+    or "pin layer text x y"."""
+    found = []
     for number, line in enumerate((CASES / f"{case}.txt").read_text().splitlines(), 1):
         fields = line.split("#", 1)[0].split()
         if not fields:
             continue
-        if len(fields) != 5 or fields[0] not in LAYERS:
-            raise ValueError(f"{case}.txt line {number} is not a layer and four coordinates: {line!r}")
-        shapes.append((fields[0], db.DBox(*map(float, fields[1:]))))
-    return shapes
+        if len(fields) == 5 and fields[0] in LAYERS:
+            found.append((LAYERS[fields[0]], db.DBox(*map(float, fields[1:]))))
+        elif len(fields) == 5 and fields[0] in ("label", "pin") and fields[1] in LABELS:
+            text, pin = LABELS[fields[1]]
+            position = db.DTrans(db.DVector(float(fields[3]), float(fields[4])))
+            found.append((pin if fields[0] == "pin" else text, db.DText(fields[2], position)))
+        else:
+            raise ValueError(f"{case}.txt line {number} is not a rectangle or a label: {line!r}")
+    return found
 
 
 def draw(case, folder, name=None, offset=None):
@@ -34,8 +41,8 @@ def draw(case, folder, name=None, offset=None):
     if offset is not None:
         holder = layout.create_cell(f"{name}_inner")
         top.insert(db.DCellInstArray(holder.cell_index(), db.DTrans(db.DVector(*offset))))
-    for layer, box in rectangles(case):
-        holder.shapes(layout.layer(*LAYERS[layer])).insert(box)
+    for layer, shape in shapes(case):
+        holder.shapes(layout.layer(*layer)).insert(shape)
     path = Path(folder) / f"{name}.gds"
     layout.write(str(path))
     return path
@@ -47,7 +54,8 @@ def run(argv, capsys):
 
 
 # verdicts from the case files
-@pytest.mark.parametrize("case", ["nmos_ring", "nmos_closed", "pmos_ring", "dnwell_ring"])
+@pytest.mark.parametrize("case", ["nmos_ring", "nmos_closed", "pmos_ring", "dnwell_ring", "nmos_tied", "nmos_stack",
+                                  "nested_inner_tied", "nested_outer_tied"])
 def test_ringed_cases_pass(case, tmp_path):
     assert judge(draw(case, tmp_path)) == ("PASS", [])
 
@@ -66,6 +74,51 @@ def test_ringed_cases_pass(case, tmp_path):
 ])
 def test_missing_rings_fail(case, message, tmp_path):
     assert judge(draw(case, tmp_path)) == ("FAIL", [message])
+
+
+# rings tied to no labelled net
+@pytest.mark.parametrize("case, message", [
+    ("nmos_cut", "p+ ring around the NMOS gate at 0.750, 0.500 um is tied to no labelled net"),
+    ("nmos_island", "p+ ring around the NMOS gate at 0.750, 0.500 um is tied to no labelled net"),
+    ("nmos_uncontacted", "p+ ring around the NMOS gate at 0.750, 0.500 um is tied to no labelled net"),
+    ("nmos_corner_tie", "p+ ring around the NMOS gate at 0.750, 0.500 um is tied to no labelled net"),
+    ("nmos_cut_beside", "p+ ring around the NMOS gate at 0.750, 0.500 um is tied to no labelled net"),
+    ("two_tied_first", "p+ ring around the NMOS gate at 10.750, 0.500 um is tied to no labelled net"),
+    ("two_untied_first", "p+ ring around the NMOS gate at 0.750, 0.500 um is tied to no labelled net"),
+    ("pmos_untied", "n-well ring in the n-well holding the PMOS gate at 0.750, 0.500 um is tied to no labelled net"),
+    ("dnwell_untied", "n-well ring over the deep n-well at 6.000, 6.000 um is tied to no labelled net"),
+    ("dnwell_tapless", "n-well ring over the deep n-well at 6.000, 6.000 um is tied to no labelled net"),
+])
+def test_untied_rings_fail(case, message, tmp_path):
+    assert judge(draw(case, tmp_path)) == ("FAIL", [message])
+
+
+def relabel(case, folder, layer, name):
+    """Draw a case with its one label replaced by a text named name on the given gds layer."""
+    path = draw(case, folder)
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    labels = [(index, shape) for index in layout.layer_indexes()
+              for shape in top.shapes(index).each() if shape.is_text()]
+    assert len(labels) == 1
+    index, shape = labels[0]
+    text = shape.text
+    top.shapes(index).erase(shape)
+    top.shapes(layout.layer(*layer)).insert(db.Text(name, text.trans))
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("layer, name, verdict", [
+    ((68, 5), "vss", "PASS"),
+    ((68, 16), "vss", "PASS"),
+    ((68, 5), "  ", "FAIL"),
+    ((65, 5), "vss", "FAIL"),
+    ((68, 0), "vss", "FAIL"),
+])
+def test_only_named_texts_on_routing_label_layers_count(layer, name, verdict, tmp_path):
+    assert judge(relabel("nmos_tied", tmp_path, layer, name))[0] == verdict
 
 
 def test_shapes_are_taken_through_the_hierarchy(tmp_path):

@@ -5,20 +5,16 @@ from pathlib import Path
 
 import klayout.db as db
 
-# gds layer and datatype as the sky130A tech file's cifoutput writes them
-LAYERS = {
-    "nwell": (64, 20),
-    "dnwell": (64, 18),
-    "diff": (65, 20),
-    "tap": (65, 44),
-    "poly": (66, 20),
-    "nsdm": (93, 44),
-    "psdm": (94, 20),
-    "hvi": (75, 20),
-    "licon1": (66, 44),
-    "li1": (67, 20),
-    "met1": (68, 20),
-}
+from ..kit import GDS_LABELS as LABELS, GDS_LAYERS as LAYERS
+
+# lower conductor, cut, upper conductor
+JOINS = (
+    ("ptap", "licon1", "li1"),
+    ("ntap", "licon1", "li1"),
+    ("li1", "mcon", "met1"),
+    ("met1", "via", "met2"),
+    ("met2", "via2", "met3"),
+)
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 SHOWN = 5
@@ -59,6 +55,19 @@ def load(path):
         # keep shapes that touch only at a corner apart, so a ring closed at a single point stays open
         region.min_coherence = True
         layers[name] = region.merged()
+
+    # a label with no name can't tie a net to anything
+    layers["labels"] = {}
+    for name, pairs in LABELS.items():
+        labels = db.Texts()
+        for number, datatype in pairs:
+            index = layout.find_layer(db.LayerInfo(number, datatype))
+            if index is None:
+                continue
+            for text in db.Texts(top.begin_shapes_rec(index)).each():
+                if text.string.strip():
+                    labels.insert(text)
+        layers["labels"][name] = labels
     return layout.dbu, layers
 
 
@@ -70,11 +79,58 @@ def within(inner, outer):
     return (inner - outer).is_empty()
 
 
-def ringed(gate, taps):
-    return any(within(gate, hole) for ring in taps.each() for hole in holes(ring))
+def enclosing(gate, taps):
+    return [db.Region(ring) for ring in taps.each() if any(within(gate, hole) for hole in holes(ring))]
 
 
-def gate_problem(gate, layers, wells):
+def labelled(dbu, layers):
+    """The tap shapes, by implant, that are joined through contacts and vias to a text label."""
+    extractor = db.LayoutToNetlist("rings", dbu)
+
+    # the extractor joins shapes that merely touch, so every conductor is shrunk by one database unit, to keep
+    # shapes meeting at a corner apart, as the ring test does, and to let a cut join only what it overlaps
+    conductors = {
+        "ptap": layers["tap"] & layers["psdm"],
+        "ntap": layers["tap"] & layers["nsdm"],
+        **{name: layers[name] for name in LABELS},
+    }
+    conductors = {name: region.sized(-1) for name, region in conductors.items()}
+    for name, region in conductors.items():
+        extractor.register(region, name)
+        extractor.connect(region)
+    cuts = {cut: layers[cut] for _, cut, _ in JOINS}
+    for name, region in cuts.items():
+        extractor.register(region, name)
+    for lower, cut, upper in JOINS:
+        extractor.connect(conductors[lower], cuts[cut])
+        extractor.connect(cuts[cut], conductors[upper])
+
+    # a label on the edge of a shape lies one unit outside the shrunk shape, so each label is a box reaching
+    # one unit each way
+    marks = {}
+    for name, labels in layers["labels"].items():
+        marks[name] = db.Region()
+        for label in labels.each():
+            marks[name].insert(db.Box(label.x - 1, label.y - 1, label.x + 1, label.y + 1))
+        extractor.register(marks[name], f"{name} labels")
+        extractor.connect(conductors[name], marks[name])
+    extractor.extract_netlist()
+
+    taps = {"ptap": db.Region(), "ntap": db.Region()}
+    for circuit in extractor.netlist().each_circuit():
+        for net in circuit.each_net():
+            if all(extractor.shapes_of_net(net, region).is_empty() for region in marks.values()):
+                continue
+            for name, region in taps.items():
+                region += extractor.shapes_of_net(net, conductors[name])
+    return taps
+
+
+def tied(rings, taps):
+    return any(not taps.overlapping(ring).is_empty() for ring in rings)
+
+
+def gate_problem(gate, layers, wells, tapped):
     """(kind, message) for a gate that fails or can't be judged, None for a ringed one."""
     p_plus = within(gate, layers["psdm"])
     n_plus = within(gate, layers["nsdm"])
@@ -93,23 +149,27 @@ def gate_problem(gate, layers, wells):
         return "error", "n+ gate at {} um is inside an n-well"
 
     if p_plus:
-        taps = layers["tap"] & layers["nsdm"] & well
-        if not ringed(gate, taps):
+        rings = enclosing(gate, layers["tap"] & layers["nsdm"] & well)
+        if not rings:
             return "fail", "no closed n-well ring in the n-well holding the PMOS gate at {} um"
+        if not tied(rings, tapped["ntap"]):
+            return "fail", "n-well ring in the n-well holding the PMOS gate at {} um is tied to no labelled net"
     else:
-        taps = (layers["tap"] & layers["psdm"]) - layers["nwell"]
-        if not ringed(gate, taps):
+        rings = enclosing(gate, (layers["tap"] & layers["psdm"]) - layers["nwell"])
+        if not rings:
             return "fail", "no closed p+ ring around the NMOS gate at {} um"
+        if not tied(rings, tapped["ptap"]):
+            return "fail", "p+ ring around the NMOS gate at {} um is tied to no labelled net"
     return None
 
 
-def dnwell_ringed(region, nwell):
+def dnwell_rings(region, nwell):
     # the edge must lie strictly inside the n-well, so a band one database unit to each side of it must be covered
     band = region.sized(1) - region.sized(-1)
     if not within(band, nwell):
-        return False
-    loops = nwell.interacting(band)
-    return any(not (hole & region).is_empty() for loop in loops.each() for hole in holes(loop))
+        return []
+    return [db.Region(loop) for loop in nwell.interacting(band).each()
+            if any(not (hole & region).is_empty() for hole in holes(loop))]
 
 
 def place(box, dbu):
@@ -121,10 +181,11 @@ def findings(dbu, layers):
     """Failures and undecided cases as (kind, message), the gates of one diffusion island reported together."""
     wells = [db.Region(polygon) for polygon in layers["nwell"].each()]
     diffs = [db.Region(polygon) for polygon in layers["diff"].each()]
+    tapped = labelled(dbu, layers)
     groups = {}
     for polygon in (layers["poly"] & layers["diff"]).each():
         gate = db.Region(polygon)
-        problem = gate_problem(gate, layers, wells)
+        problem = gate_problem(gate, layers, wells, tapped)
         if problem is None:
             continue
         row = next(n for n, diff in enumerate(diffs) if within(gate, diff))
@@ -134,9 +195,13 @@ def findings(dbu, layers):
     found = [(kind, message.format(place(gates.bbox(), dbu)), gates.bbox())
              for (kind, message, _), gates in groups.items()]
     for polygon in layers["dnwell"].each():
-        if not dnwell_ringed(db.Region(polygon), layers["nwell"]):
-            box = polygon.bbox()
+        box = polygon.bbox()
+        rings = dnwell_rings(db.Region(polygon), layers["nwell"])
+        if not rings:
             found.append(("fail", f"deep n-well at {place(box, dbu)} um has no n-well ring over its edge", box))
+        elif not tied(rings, tapped["ntap"]):
+            message = f"n-well ring over the deep n-well at {place(box, dbu)} um is tied to no labelled net"
+            found.append(("fail", message, box))
     found.sort(key=lambda item: (item[2].center().x, item[2].center().y))
     return [(kind, message) for kind, message, _ in found]
 
@@ -188,7 +253,8 @@ def read_bare(path):
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="python -m coqlay.checks.rings",
-                                     description="fail a sky130A GDS whose MOS gates or deep n-wells lack guard rings")
+                                     description="fail a sky130A GDS whose MOS gates or deep n-wells lack guard rings "
+                                                 "tied to a labelled net")
     parser.add_argument("--bare", metavar="FILE", help="cells drawn without rings, one name a line")
     parser.add_argument("gds", nargs="+", metavar="GDS")
     arguments = parser.parse_args(argv)

@@ -10,7 +10,7 @@ Magic Tcl, SPICE netlists and pin lists.
 Two commands do all the set-up on a fresh machine that has the tools below:
 
     make signoff    # builds every layout and netlist from source and runs signoff on every configuration
-    make test       # pytest, then make signoff, then prints signoff/pending
+    make test       # pytest, the layouts, the rings check, signoff, then prints signoff/pending
 
 `.ci/run` creates the virtual environment from `requirements.txt` and calls `make test`.
 
@@ -23,6 +23,7 @@ Two commands do all the set-up on a fresh machine that has the tools below:
 | netgen | LVS, called by signoff |
 | ngspice | every bench and the hand-figure checks |
 | xschem | testbench schematics, netlisted into `benches/` |
+| klayout (Python module) | the rings check; `requirements.txt` installs it into the virtual environment |
 
 A configuration is signed off only when the last line of `signoff run signoff/NAME.toml` is `SIGNOFF PASS`.
 `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, and it is not a sign-off.
@@ -33,6 +34,7 @@ A configuration is signed off only when the last line of `signoff run signoff/NA
 |---|---|
 | `coqlay/` | kit facts, geometry, cell views; `prims/` holds the primitives and the gallery |
 | `coqlay/study/`, `coqlay/measure/` | hand figures and simulation read-back |
+| `coqlay/checks/` | the rings check, which finds a missing guard ring or deep n-well ring in a GDS |
 | `xschem/` | testbench schematics and symbols |
 | `benches/` | ngspice decks written by `make netlists` from the schematics |
 | `signoff/` | configurations, the locked limits and the pending list |

@@ -57,6 +57,92 @@ exists, and the fingers are spread one by one instead.
 | out | output drain |
 | vss (n) or vdd (p) | sources and body |
 
+## diffpair
+
+`diffpair(flavour, w, l, units=1, dummies=1)` draws two devices `A` and `B` on a shared source `tail` in a
+two-dimensional common centroid. Two rows hold them as ABBA over BAAB, each letter `units` fingers, so each
+device has 4 units fingers and both centroids fall on the middle of the array in x and in y. Every row has
+`dummies` dummy fingers at both ends, and a full dummy row lies below and above. The dummy rows break their
+diffusion where the active rows do, so every active finger has a finger beside, above and below it. The source is
+not the body, so each active row breaks its diffusion between the end dummies and the devices.
+
+Each row is a `mos_row` with its own body tap strip. The rows are stacked 0.4 um apart, and every net is joined
+across the rows by a met1 column at the right: the body on the rails first, then one column for each drain, gate
+and tail track. For p flavours one n-well covers all four rows, because separate wells of thick-oxide rows
+would stand closer than the 2 um of nwell.8.
+
+| pin | function |
+|---|---|
+| da, db | drains of A and B |
+| ga, gb | gates of A and B |
+| tail | shared source |
+| vss (n) or vdd (p) | body |
+
+## guardring
+
+`paint_ring(cell, kind, inner, thick=False, fill=False)` paints a closed ring 0.6 um outside the box `inner`. The
+tap is 0.41 um wide, with a contact strip along each side, local interconnect and met1 over the whole ring. Magic
+cuts each strip into contacts at the rule pitch, and the strips of adjacent sides stop 0.2 um apart so that no two
+cuts come closer than licon.2 or mcon.2.
+
+| kind | tap | well | net in the gallery |
+|---|---|---|---|
+| p | psubdiff, or mvpsubdiff with `thick` | none; the substrate or a p-well | vss, or the p-well's net |
+| n | nsubdiff, or mvnsubdiff with `thick` | n-well 0.22 um (0.33 um thick) around the tap, at least 0.84 um wide; with `fill` it also covers the inside | vdd |
+
+`ringed(cell, flavour)` draws a bare primitive cell inside the ring its flavour needs and joins the ring to the
+cell's body rail with a met1 strap at the left. NMOS get a p+ ring on their body net. PMOS get an n+ ring whose
+n-well covers the inside, so that the devices and the ring share one n-well. The netlist and the pins are those
+of the bare cell. `guardring(kind, x0, y0, x1, y1)` draws a ring alone. It is not in the gallery, because a cell
+without devices can't pass signoff's lvs, so the ring is signed off inside the ringed cells.
+
+## dnw
+
+`paint_dnw(cell, inner)` paints, from the inside out, a p+ ring around the box `inner` that taps the p-well, a
+0.6 um gap, and an n-well ring over the edge of the deep n-well. The n-well reaches 1.03 um inside the deep n-well
+and 0.4 um outside it, as Magic checks nwell.5a, and an n+ ring runs along its middle. `enclose(cell, pwell,
+nwell, name)` draws a cell inside it, with the p+ ring as pin `pwell`, the n+ ring as pin `nwell`, and an inner
+met1 pin on the p-well's net strapped to the p+ ring. The devices inside take the p-well as their body, because
+Magic extracts the region under the deep n-well as a node of its own.
+
+`top_load()` draws `dnw_top_load`, a load in the style of the regulator's top half: an n18 1:2 mirror on the
+p-well, and a p18 1:4 mirror in its own n+ ring, both inside one deep n-well. The p18 ring reaches the n-well ring
+by a met2 strap across the p+ ring.
+
+| pin | function |
+|---|---|
+| in_n, out_n | n18 mirror: reference drain and gate, output drain |
+| in_p, out_p | p18 mirror: reference drain and gate, output drain |
+| vint | p-well, the n18 sources and body |
+| vdd | n-well and the deep n-well, the p18 sources and body |
+
+## Rings check
+
+Extraction can't show a missing guard ring, so `coqlay.checks.rings` reads the GDS that Magic writes for each
+cell with the klayout module. A MOS gate is poly over diffusion, p+ or n+ by its implant.
+
+| rule | message |
+|---|---|
+| a PMOS gate lies in the hole of a closed n+ tap ring inside the same n-well | no closed n-well ring in the n-well holding the PMOS gate at X, Y um |
+| an NMOS gate, outside every n-well, lies in the hole of a closed p+ tap ring | no closed p+ ring around the NMOS gate at X, Y um |
+| the whole edge of a deep n-well lies under a closed n-well ring | deep n-well at X, Y um has no n-well ring over its edge |
+| the ring around a gate is joined by contacts and metal, up to met3, to a net that carries a label | p+ ring around the NMOS gate at X, Y um is tied to no labelled net, and the same for the n-well ring of a PMOS gate |
+| an n+ tap in the n-well ring of a deep n-well is joined to a labelled net | n-well ring over the deep n-well at X, Y um is tied to no labelled net |
+
+The last two rules are there because lvs can't see a ring that is tied only through the well: the extraction joins
+the ring to the devices' body through the substrate or the n-well. A run of lvs on a ringed mirror with the
+strap between ring and rail left out passed.
+
+A gate under neither or both implants, a p+ gate outside every n-well, an n+ gate in one, a missing or unreadable
+GDS and a GDS without exactly one top cell named after its file are errors, never a pass.
+
+    python -m coqlay.checks.rings [--bare FILE] GDS ...
+
+`make rings` runs it on every gallery layout. The bare rows, mirrors and pairs are drawn without a ring, to be
+placed inside one at block level. The gallery lists them in `build/prims/gallery.bare`, and each of them must fail
+the check, so that every run also shows that the check sees a missing ring in a real layout. The exit status is 0
+when every other cell passes and every bare cell fails, 1 on a failure and 2 on an error.
+
 ## Gallery
 
 `coqlay/prims/gallery.py` lists the cells that are signed off on their own in `signoff/primitives.toml`. The
@@ -81,9 +167,38 @@ areas are those of `signoff run signoff/primitives.toml` on this issue's last co
 | mirror_n18_1x2 | n18 | 1 | 0.5 | 1:2 | 41.5 |
 | mirror_p18_1x4 | p18 | 1 | 0.5 | 1:4 | 57.4 |
 | mirror_n18_1x3 | n18 | 0.425 | 0.155 | 1:3 | 34.8 |
+| pair_n5_small | n5 | 1 | 0.5 | 1 unit | 223.8 |
+| pair_n5_large | n5 | 4 | 1 | 2 units | 617.4 |
+| pair_p5_small | p5 | 1 | 0.5 | 1 unit | 235.1 |
+| pair_p5_large | p5 | 4 | 1 | 2 units | 636.9 |
+| pair_nnat_small | nnat | 1 | 0.5 | 1 unit | 223.8 |
+| pair_nnat_large | nnat | 4 | 0.9 | 2 units | 585.8 |
+| pair_n18_small | n18 | 0.42 | 0.15 | 1 unit | 161.9 |
+| pair_n18_large | n18 | 4 | 0.5 | 2 units | 456.3 |
+| pair_p18_small | p18 | 0.42 | 0.15 | 1 unit | 166.2 |
+| pair_p18_large | p18 | 4 | 0.5 | 2 units | 462.9 |
+
+Every mirror and pair also stands in its ring, as the cell of the same name with `_ring` added.
+
+| ringed cell | ring | area (um2) | ringed cell | ring | area (um2) |
+|---|---|---|---|---|---|
+| mirror_n5_1x4_ring | p, thick | 461.4 | pair_nnat_small_ring | p, thick | 303.5 |
+| mirror_p5_1x8_ring | n, thick | 267.9 | pair_nnat_large_ring | p, thick | 711.1 |
+| mirror_nnat_1x4_ring | p, thick | 155.2 | pair_n5_small_ring | p, thick | 303.5 |
+| mirror_n18_1x2_ring | p | 76.2 | pair_n5_large_ring | p, thick | 745.1 |
+| mirror_p18_1x4_ring | n | 104.2 | pair_p5_small_ring | n, thick | 328.2 |
+| mirror_n18_1x3_ring | p | 67.3 | pair_p5_large_ring | n, thick | 783.9 |
+| pair_n18_small_ring | p | 226.7 | pair_p18_small_ring | n | 239.0 |
+| pair_n18_large_ring | p | 564.6 | pair_p18_large_ring | n | 583.4 |
+
+| deep n-well cell | content | area (um2) |
+|---|---|---|
+| dnw_top_load | n18 1:2 mirror (1 um, 0.5 um) and p18 1:4 mirror (1 um, 0.5 um) in its n+ ring | 406.4 |
+| dnw_n18_1x2 | n18 1:2 mirror (1 um, 0.5 um) | 158.7 |
 
 DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction pass on every cell. `mirror_n18_1x3`
-takes the path for two odd sides, with diffusion breaks, at a length that is an odd number of grid steps.
+takes the path for two odd sides, with diffusion breaks, at a length that is an odd number of grid steps. The
+rings check passes every ringed and deep n-well cell and finds each of the 27 bare cells without its ring.
 
 ## Mirror ratio
 
@@ -107,9 +222,6 @@ one 2 um by 4 um finger at 5 uA, tt and 27 C, gives gm/Id = 4.07 /V from the mod
 of the same run over a 1 % current step gives 4.09 /V. The hand figure is 0.93 %. The 99 %
 chi-square interval of the sigma of 40 samples is 0.68 to 1.23 %, which holds the hand figure and excludes half
 and twice it. `tests/test_mirror_hand.py` repeats this comparison.
-
-The planted fault `mirror_short_finger` drops one of the 8 output fingers. The hand figure is -1/8 = -12.5 %,
-and the fault's run of mirror_ratio printed -12.5 % at all 15 corner points.
 
 ## Pair offset
 
@@ -149,3 +261,14 @@ sqrt(2) A_VT / sqrt(W L n), which is 2.05 mV for the n5 pair (4 um by 1 um, 8 fi
 pair (4 um by 0.5 um, 8 fingers). The 99 % chi-square intervals of the sigma of 40 samples are 1.85 to 3.35 mV
 (n5) and 1.62 to 2.92 mV (p18). Each holds its hand figure and excludes half and twice it. Both means lie within
 3 sigma / sqrt(40) of zero. `tests/test_pair_hand.py` repeats this comparison.
+
+## Planted faults
+
+| fault | what the patch does | caught by |
+|---|---|---|
+| mirror_short_finger | the mirror generator drops one of the 8 output fingers of `mirror_n5_1x4`, in layout and netlist | spec:mirror_ratio |
+| ring_missing | `mirror_n5_1x4_ring` is drawn as the bare mirror, its netlist unchanged, so lvs still passes | `make rings` |
+| pair_centroid | both rows of every pair are drawn AABB | `tests/test_diffpair.py`, which measures the centroids |
+
+For mirror_short_finger the hand figure is -1/8 = -12.5 %, and the fault's run of mirror_ratio printed -12.5 % at
+all 15 corner points.

@@ -12,6 +12,7 @@ fails CI.
 | varactor under the rings check | poly over n+ diffusion inside an n-well, as in a cap_var varactor, is reported as an error ("n+ gate inside an n-well"), because the check only knows MOS gates. No Coqlay cell holds one yet. | `coqlay/checks/rings.py` |
 | n+ ring partly outside its n-well | the n+ tap is cut to the n-well that holds the PMOS before the closure test, so a ring that runs partly outside the well passes when the part inside still closes. | `coqlay/checks/rings.py` |
 | tap under both implants | a tap region under both psdm and nsdm counts as a p+ ring and as an n+ ring. Magic does not write such a tap from Coqlay's layers. | `coqlay/checks/rings.py` |
-| ring closure only | the rings check tests that a ring is closed and holds the devices. It does not look at the ring's contacts, metal, net or distance, so an unconnected ring passes it. lvs ties each gallery ring to its body pin. | `coqlay/checks/rings.py` |
-| rings check on large blocks | each failing gate is tested against every tap polygon, which takes 0.35 s for the 45 gallery cells and may be slow on a whole regulator. | `coqlay/checks/rings.py` |
+| which net a ring is on | the rings check asks that a ring be joined to some labelled net through contacts and metal up to met3. It does not ask which net, so a p+ ring tied to a signal net passes, and it does not look at the ring's distance from the devices. A ring tied only through met4 or met5, or labelled only in a parent cell, fails. | `coqlay/checks/rings.py` |
+| rings check on large blocks | each failing gate is tested against every tap polygon, and every cell's conductors are traced into nets. The 45 gallery cells take about 1.5 s in all, and a whole regulator may take much longer. | `coqlay/checks/rings.py` |
 | lone guardring cell | a ring with nothing inside holds no device, and signoff's lvs refuses a schematic with no device, so `guardring()` alone is not in the gallery. The ring is signed off inside the 16 ringed cells and the two deep n-well cells. | `coqlay/prims/guardring.py` |
+| nested rings | where two rings enclose a gate, one tied ring is enough, so a floating inner ring passes beside a tied outer one. | `coqlay/checks/rings.py` |
