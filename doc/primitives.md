@@ -269,6 +269,7 @@ pair (4 um by 0.5 um, 8 fingers). The 99 % chi-square intervals of the sigma of 
 | mirror_short_finger | the mirror generator drops one of the 8 output fingers of `mirror_n5_1x4`, in layout and netlist | spec:mirror_ratio |
 | ring_missing | `mirror_n5_1x4_ring` is drawn as the bare mirror, its netlist unchanged, so lvs still passes | `make rings` |
 | pair_centroid | both rows of every pair are drawn AABB | `tests/test_diffpair.py`, which measures the centroids |
+| ring_untied | the met1 strap between each ring and its body rail is left out | `make rings` |
 
 For mirror_short_finger the hand figure is -1/8 = -12.5 %, and the fault's run of mirror_ratio printed -12.5 % at
 all 15 corner points.
