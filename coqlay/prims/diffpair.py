@@ -4,10 +4,11 @@ from ..cell import Cell
 from ..geometry import Rect, bounds, half
 from ..kit import KitError, flavour as get_flavour
 from . import mos_row
-from .mos_row import COLUMN, DUMMY, TRACK_PITCH, VIA
+from .mos_row import COLUMN, DUMMY, TRACK_PITCH, VIA, VIA_END
 
 LEFT, RIGHT = "A", "B"
 ROW_GAP = 400              # top of one row's metal to the lowest shape of the next
+COLUMN_GAP = 400           # right edge of the rows to the first join column
 
 
 def row_orders(units):
@@ -53,7 +54,7 @@ def diffpair(flavour, w, l, units=1, dummies=1, name=None):
     cell = Cell(name, source)
     placed = []
     y = 0
-    for k, (row, centres) in enumerate(rows):
+    for k, (row, _) in enumerate(rows):
         box = row.bbox
         offset = y - box.y0 if k else 0
         cell.place(row, 0, offset, f"r{k}")
@@ -73,7 +74,8 @@ def diffpair(flavour, w, l, units=1, dummies=1, name=None):
 
     # join columns at the right: the body first, on the rails, then one column for each net
     x_end = max(row.x_end for row, _ in placed)
-    column_x = {net: x_end + 400 + half(COLUMN) + TRACK_PITCH * k for k, net in enumerate([body] + ports[:-1])}
+    joined = [body] + ports[:-1]
+    column_x = {net: x_end + COLUMN_GAP + half(COLUMN) + TRACK_PITCH * k for k, net in enumerate(joined)}
     right = max(column_x.values()) + half(COLUMN) + 200
 
     rails = [row.rail.moved(0, offset) for row, offset in placed]
@@ -93,8 +95,8 @@ def diffpair(flavour, w, l, units=1, dummies=1, name=None):
         ys = sorted(rect.y0 + half(rect.height) for rect in tracks[net])
         for ty in ys:
             cell.paint("via1", Rect.centred(x, ty, VIA, VIA))
-        cell.paint("metal1", Rect(x - half(COLUMN), ys[0] - half(VIA) - mos_row.VIA_END,
-                                  x - half(COLUMN) + COLUMN, ys[-1] + half(VIA) + mos_row.VIA_END))
+        cell.paint("metal1", Rect(x - half(COLUMN), ys[0] - half(VIA) - VIA_END,
+                                  x - half(COLUMN) + COLUMN, ys[-1] + half(VIA) + VIA_END))
 
     # pins on the lower active row
     bottom_rail = rails[1]
