@@ -1,20 +1,26 @@
 # CI cost
 
 CI must end within 60 minutes, and the whole run is planned to stay within 90 core-minutes. The table gives the
-simulations and the measured time of each part of `.ci/run`. The times are those of a clean clone of this
-issue's last commits on 2026-12-19, run with an empty HOME and held to two cores with `taskset -c 0,1`.
+simulations and the measured time of each part of `.ci/run`. The times are those of a clean clone of commit
+392f292 on 2026-12-20, run with an empty HOME and held to two cores with `taskset -c 0,1`. The parts before
+signoff were timed again one by one in the same clone.
 
 | part | runs | seconds (2 cores, wall) | seconds a run (one core) |
 |---|---|---|---|
-| virtual environment and pip install | 1 | 33 | |
-| make prims (17 cells through Magic) | 17 | 6 | 0.3 |
-| pytest | 178 tests, 1 ngspice run | 10 | 6.3 for the ngspice run |
-| signoff primitives: drc | 17 cells | 25 | |
-| signoff primitives: lvs | 17 cells | 18 | |
-| signoff primitives: pex | 17 cells | 18 | |
-| signoff primitives: spec, bench mirror | 15 corner points and 40 samples | 28 | 0.5 |
-| signoff primitives: faults, mirror_short_finger | 1 rebuild, 15 corner points | 18 | 0.5 |
-| whole `.ci/run` | | 113 | |
+| virtual environment and pip install, klayout included | 1 | 43 | |
+| pytest | 400 tests, 1 ngspice run | 18 | 6.3 for the ngspice run |
+| make prims (45 cells through Magic, two at a time) | 45 | 19 | 0.9 |
+| make rings (45 GDS) | 1 | 2 | |
+| signoff primitives: drc | 45 cells | 77 | |
+| signoff primitives: lvs | 45 cells | 62 | |
+| signoff primitives: pex | 45 cells | 62 | |
+| signoff primitives: spec, bench mirror | 15 corner points and 40 samples | 108 for all three benches | 0.5 |
+| signoff primitives: spec, bench pair_n5 | 40 samples | | 0.8 |
+| signoff primitives: spec, bench pair_p18 | 40 samples | | 1.1 |
+| signoff primitives: faults, mirror_short_finger | 1 rebuild, 15 corner points | 100 for all four faults | 0.5 |
+| signoff primitives: faults, ring_missing and ring_untied | 1 rebuild and one rings check each, and one clean rings check | | |
+| signoff primitives: faults, pair_centroid | two pytest runs of `tests/test_diffpair.py` | | |
+| whole `.ci/run` | | 300 | |
 
-signoff runs its checks side by side, so the parts overlap and do not add up to the whole. On eight cores the
-same `make test`, with the virtual environment already made, took 56 s.
+signoff runs its checks side by side, so the parts overlap and do not add up to the whole. The seconds a run of
+the pair benches are those of one sample on one core of the eight-core machine.

@@ -146,7 +146,7 @@ when every other cell passes and every bare cell fails, 1 on a failure and 2 on 
 ## Gallery
 
 `coqlay/prims/gallery.py` lists the cells that are signed off on their own in `signoff/primitives.toml`. The
-areas are those of `signoff run signoff/primitives.toml` on this issue's last commit.
+areas are those of `signoff run signoff/primitives.toml` in the clean-clone CI run of commit 392f292 on 2026-12-20.
 
 | cell | flavour | W (um) | L (um) | pattern or ratio | area (um2) |
 |---|---|---|---|---|---|
