@@ -190,3 +190,21 @@ def test_dnw_cells():
     with pytest.raises(KitError) as caught:
         enclose(mirror("n18", 1, 0.5, (1, 2)), "vdd", "vdd", "same")
     assert caught.value.parameter == "nets"
+
+
+def test_strap_needs_a_left_rail():
+    bare = mirror("n5", 2, 4, (1, 4))
+    moved = Cell("moved", "test")
+    moved.place(bare, 0, 0, "")
+    moved.paint("metal2", Rect(-1000, 0, -500, 300))
+    for pin in bare.pins:
+        moved.pin(pin.name, pin.direction, pin.layer, pin.rect)
+    with pytest.raises(KitError) as caught:
+        ringed(moved, "n5")
+    assert caught.value.parameter == "body"
+    with pytest.raises(KitError) as caught:
+        ringed(bare, "n5", body="in")
+    assert caught.value.parameter == "body"
+    with pytest.raises(KitError) as caught:
+        enclose(bare, "vint", "vss", "wrong_well")
+    assert caught.value.parameter == "nets"

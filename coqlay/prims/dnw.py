@@ -29,7 +29,9 @@ def paint_dnw(cell, inner, thick=False):
 def enclose(inner, pwell, nwell, name, thick=False, nets=None):
     """The cell `inner` inside a deep n-well; the p-well ring is pin `pwell` and the n-well ring pin `nwell`.
 
-    `nets` renames the inner cell's nets. An inner met1 pin on the p-well's net is joined to the p-well ring.
+    `nets` renames the inner cell's nets. An inner pin on the p-well's net must be a met1 rail at the left edge,
+    which is joined to the p-well ring. An inner pin on the n-well's net is refused, because it would have to cross
+    the p-well ring; join it as `top_load` does.
     """
     if pwell == nwell:
         raise KitError("nets", f"the p-well and the n-well are both on '{pwell}'")
@@ -39,9 +41,11 @@ def enclose(inner, pwell, nwell, name, thick=False, nets=None):
     pwell_ring, nwell_ring = paint_dnw(cell, inner.bbox, thick)
     for pin in inner.pins:
         net = nets.get(pin.name, pin.name)
-        if net == pwell and pin.layer == "metal1":
-            strap_left(cell, pwell_ring, pin.rect)
-        elif net not in (pwell, nwell):
+        if net == nwell:
+            raise KitError("nets", f"inner pin {pin.name} is on the n-well's net {nwell}")
+        if net == pwell:
+            strap_left(cell, pwell_ring, pin, inner.bbox)
+        else:
             cell.pin(net, pin.direction, pin.layer, pin.rect)
     cell.pin(pwell, "inout", "metal1", pwell_ring.sides[2])
     cell.pin(nwell, "inout", "metal1", nwell_ring.sides[2])

@@ -91,10 +91,12 @@ def paint_ring(cell, kind, inner, thick=False, margin=MARGIN, fill=False):
     return Ring(kind, tap, hole, outer, sides)
 
 
-def strap_left(cell, ring, rail):
-    """Join a met1 rail at the left of the inside to the ring's left side."""
+def strap_left(cell, ring, pin, inner):
+    """Join a met1 pin that reaches the left edge of the box `inner` to the ring's left side."""
+    if pin.layer != "metal1" or pin.rect.x0 != inner.x0:
+        raise KitError("body", f"pin {pin.name} is no met1 rail at the left edge of the cell, so no strap can reach it")
     left = ring.sides[2]
-    cell.paint("metal1", Rect(left.x1, rail.y0, rail.x1, rail.y1))
+    cell.paint("metal1", Rect(left.x1, pin.rect.y0, pin.rect.x1, pin.rect.y1))
 
 
 def guardring(kind, x0, y0, x1, y1, thick=False, net=None, name=None):
@@ -125,10 +127,10 @@ def ringed(inner, flavour, body=None, name=None):
     cell = Cell(name or f"{inner.name}_ring", f"ringed({inner.source}, {flavour!r}, {body!r})")
     cell.place(inner, 0, 0, "")
     ring = paint_ring(cell, kind, inner.bbox, fl.thick, fill=kind == "n")
-    rail = next((p.rect for p in inner.pins if p.name == body), None)
+    rail = next((pin for pin in inner.pins if pin.name == body), None)
     if rail is None:
         raise KitError("body", f"'{body}' is no pin of {inner.name}")
-    strap_left(cell, ring, rail)
+    strap_left(cell, ring, rail, inner.bbox)
     for pin in inner.pins:
         cell.pin(pin.name, pin.direction, pin.layer, pin.rect)
     cell.ring = ring
