@@ -1,8 +1,61 @@
 Design review
 =============
 
-The plan had one review before any design work, with faults R1 to R12. Their table, with the test or run that
-covers each, is not written yet and stays on the pending list as ``brief:doc:design_review``.
+The plan had one review before any design work, with faults R1 to R12. Their full table, with the failing case,
+the severity and the fix of each, is not written yet and stays on the pending list as
+``brief:doc:design_review``. The table below names the run that covers each row so far, and says open where no
+part of the project covers it yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - row
+     - subject
+     - covered by
+   * - R2
+     - the vint-to-gate capacitor has the wrong sign
+     - open (regulator sizing study)
+   * - R3
+     - 36 pF of MIM fails the decap row at cap-high
+     - open (decap row, with midrail_decap)
+   * - R4
+     - one unit of M1 as the sense copy
+     - open (sense study, trip_hi_mc and trip_lo_mc)
+   * - R5
+     - the trip budget's corner and mismatch split
+     - open (sense study)
+   * - R6
+     - the trip ramp rounds up
+     - open (sense bisection and its tests)
+   * - R7
+     - the Iq budget and the bias spread
+     - open (quiescent study, iq row)
+   * - R8
+     - the filtered reference at start-up
+     - open (startup bench)
+   * - R9
+     - missing stretch rows and locked tables
+     - the locked tables in ``signoff/``, compared by the lock check of every signoff run (clean-clone run of
+       28d9e72 on 2026-12-20)
+   * - R10
+     - the CI budget
+     - ``doc/ci_cost.md``, measured in the clean-clone run of 392f292 on 2026-12-20 (300 s on two cores)
+   * - R11
+     - a meter on the monitored reference (superseded by S2)
+     - open (vint_static_mon row)
+   * - T2
+     - en falling while the domains run
+     - open (startup bench)
+   * - T4
+     - vint on the pad while the followers are off
+     - open (midrail_top selection bench)
+   * - U1
+     - no single follower current meets iq and step_pp
+     - open (sizing study, step_pp and iq rows)
+   * - U3
+     - the sense copy cannot reach its follower's Vds
+     - open (trip rows)
 
 Second review
 -------------
