@@ -1,7 +1,6 @@
 """A generated cell and its three views."""
 
 import os
-import tempfile
 from dataclasses import dataclass, field
 
 from . import magic, netlist
@@ -50,6 +49,7 @@ class Cell:
     devices: list = field(default_factory=list)
     subcells: list = field(default_factory=list)
     instances: list = field(default_factory=list)
+    ring: object = None
 
     def paint(self, layer, rect):
         self.shapes.append((layer, rect))
@@ -96,7 +96,11 @@ class Cell:
         views = self.views()
         os.makedirs(folder, exist_ok=True)
         for name, text in views.items():
-            handle, temp = tempfile.mkstemp(dir=folder, prefix=".tmp-")
+            temp = os.path.join(folder, f".tmp-{os.getpid()}-{name}")
+            if os.path.lexists(temp):
+                os.unlink(temp)
+            # the umask sets the mode, as for any new file, where mkstemp would give 0600
+            handle = os.open(temp, os.O_WRONLY | os.O_CREAT | os.O_EXCL, 0o666)
             try:
                 with os.fdopen(handle, "w") as out:
                     out.write(text)

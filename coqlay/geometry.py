@@ -65,3 +65,16 @@ def bounds(rects):
     for r in rects[1:]:
         box = box.union(r)
     return box
+
+
+def uncovered(targets, cover):
+    """The parts of the rectangles `targets` that no rectangle of `cover` overlaps, as rectangles."""
+    left = []
+    for target in targets:
+        xs = sorted({target.x0, target.x1} | {v for r in cover for v in (r.x0, r.x1) if target.x0 < v < target.x1})
+        ys = sorted({target.y0, target.y1} | {v for r in cover for v in (r.y0, r.y1) if target.y0 < v < target.y1})
+        for x0, x1 in zip(xs, xs[1:]):
+            for y0, y1 in zip(ys, ys[1:]):
+                if not any(r.x0 <= x0 and x1 <= r.x1 and r.y0 <= y0 and y1 <= r.y1 for r in cover):
+                    left.append(Rect(x0, y0, x1, y1))
+    return left

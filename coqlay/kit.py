@@ -62,6 +62,10 @@ RULES = {
     "met2.5": 85,
     "nwell.1": 840,
     "nwell.2a": 1270,
+    # Magic grows each tap contact in steps to 14.915 um, 17 x 0.84 + 0.635 for p+ and 11 x 1.27 + 0.945 for
+    # n+, so the reach is less than the manual's 15 um and starts at the contact, not at the tap's edge
+    "lu.2": 14915,         # n diffusion to a p+ tap contact
+    "lu.3": 14915,         # p diffusion to an n+ tap contact
 }
 
 

@@ -1,9 +1,15 @@
+import os
+import stat
+
 import pytest
 
 import coqlay.magic
 import coqlay.netlist
-from coqlay.kit import FLAVOURS, GRID, KitError
+from coqlay.geometry import Rect, uncovered
+from coqlay.kit import FLAVOURS, GRID, RULES, KitError
 from coqlay.prims import gallery
+from coqlay.prims.diffpair import diffpair
+from coqlay.prims.guardring import ringed
 from coqlay.prims.mirror import mirror, order
 from coqlay.prims.mos_row import DUMMY, Finger, draw, islands, mos_row, orient, pitch_of
 
@@ -182,6 +188,16 @@ def test_write_three_views(tmp_path):
     assert sorted(str(tmp_path / name) for name in expected) == sorted(written)
 
 
+@pytest.mark.parametrize("mask, mode", [(0o022, 0o644), (0o077, 0o600), (0o002, 0o664)])
+def test_write_mode_follows_umask(tmp_path, mask, mode):
+    old = os.umask(mask)
+    try:
+        written = mirror("n5", 1, 0.5, (1, 4)).write(tmp_path)
+    finally:
+        os.umask(old)
+    assert [stat.S_IMODE(os.stat(path).st_mode) for path in written] == [mode] * 3
+
+
 @pytest.mark.parametrize("module", [coqlay.netlist, coqlay.magic], ids=["netlist", "magic"])
 def test_write_nothing_when_render_fails(tmp_path, monkeypatch, module):
     def broken(cell):
@@ -226,12 +242,92 @@ def test_orient_source_on_body():
     assert sum(layer == FLAVOURS["n18"].diff for layer, _ in cell.shapes) == 1
 
 
-def test_latchup_reach():
-    # two tracks (in, out) put the diffusion at 1.95 um; the tap strip's top edge is at 0.455 um
-    assert mirror("n5", 13.505, 0.5, (1, 4)).devices
+# latch-up reach
+
+# with two tracks the diffusion starts at 1.95 um, and Magic's reach ends 14.915 um above the tap contact's
+# top edge at 0.335 um, so 15.25 um is the highest diffusion edge that the strip serves
+@pytest.mark.parametrize("flavour", ["n5", "p5", "nnat", "n18", "p18"])
+def test_widest_row_on_one_strip(flavour):
+    assert mirror(flavour, 13.3, 0.5, (1, 4)).ring is None
+    ringed_row = mirror(flavour, 13.305, 0.5, (1, 4))
+    assert ringed_row.ring is not None
+    assert ringed_row.ring.kind == ("p" if FLAVOURS[flavour].polarity == "n" else "n")
+
+
+@pytest.mark.parametrize("flavour", ["n5", "p5"])
+def test_strip_only_row_refused_past_reach(flavour):
+    nets = {"A": ("d", "g", "s")}
+    cell, _, _ = draw("edge", flavour, 13.3, 1, "DAAD", nets, ring=False)
+    assert cell.diffusion[1] == 335 + RULES["lu.2"]
     with pytest.raises(KitError) as caught:
-        mirror("n5", 13.51, 0.5, (1, 4))
+        draw("over", flavour, 13.305, 1, "DAAD", nets, ring=False)
     assert caught.value.parameter == "w"
+
+
+def test_failing_draws_now_ringed():
+    # two in-range draws that the old reach test passed and Magic flagged on LU.2
+    row = mos_row("n5", 12.755, 0.83, "DBBBABAD")
+    long_mirror = mirror("n5", 13.5, 19.345, (4, 6), dummies=2)
+    for cell in (row, long_mirror):
+        assert cell.ring is not None
+        assert covered(cell)
+
+
+@pytest.mark.parametrize("flavour", ["n5", "p5", "nnat", "n18", "p18"])
+def test_model_maximum_drawn(flavour):
+    cell = mos_row(flavour, FLAVOURS[flavour].w_max / 1000, 0.5, "DAAD")
+    assert cell.ring is not None
+    assert covered(cell)
+    body_rail = next(pin.rect for pin in cell.pins if pin.name == "b")
+    assert any(layer == "metal1" and rect.x0 == cell.ring.sides[2].x1 and rect.y0 == body_rail.y0
+               for layer, rect in cell.shapes)
+
+
+def test_long_row_past_the_ring_refused():
+    # 60 fingers make a row far longer than twice the reach, so the ring's sides miss the middle
+    with pytest.raises(KitError) as caught:
+        mos_row("n18", 30, 0.15, "D" + "A" * 60 + "D")
+    assert caught.value.parameter == "w"
+    assert "split the row" in caught.value.rule
+    assert mos_row("n18", 20, 0.15, "D" + "A" * 60 + "D").ring is not None
+
+
+def test_pair_refuses_what_its_strips_miss():
+    # three tracks under each row of the pair put the diffusion at 2.55 um
+    assert diffpair("n5", 12.7, 1).devices
+    with pytest.raises(KitError) as caught:
+        diffpair("n5", 12.705, 1)
+    assert caught.value.parameter == "w"
+
+
+def test_ring_not_doubled():
+    with pytest.raises(KitError) as caught:
+        ringed(mos_row("n5", 20, 1, "DAAD"), "n5")
+    assert caught.value.parameter == "inner"
+
+
+def test_ring_needs_a_body_port():
+    with pytest.raises(KitError) as caught:
+        draw("no_body", "n5", 20, 1, "DAAD", {"A": ("d", "g", "s")}, ports=["d", "g", "s"])
+    assert caught.value.parameter == "ports"
+
+
+def covered(cell):
+    reach = RULES["lu.2"]
+    contacts = [rect for layer, rect in cell.shapes if layer in ("psc", "mvpsc", "nsc", "mvnsc")]
+    diffusion = [rect for layer, rect in cell.shapes if layer in ("ndiff", "pdiff", "mvndiff", "mvpdiff")]
+    return diffusion and not uncovered(diffusion, [rect.grow(reach) for rect in contacts])
+
+
+def test_uncovered_pieces():
+    target = Rect(0, 0, 100, 100)
+    assert uncovered([target], []) == [target]
+    assert uncovered([target], [Rect(-10, -10, 110, 110)]) == []
+    # touching covers meet without a gap, as Magic's and-not leaves none
+    assert uncovered([target], [Rect(0, 0, 100, 50), Rect(0, 50, 100, 100)]) == []
+    assert uncovered([target], [Rect(0, 0, 100, 40), Rect(0, 60, 100, 100)]) == [Rect(0, 40, 100, 60)]
+    assert uncovered([target], [Rect(0, 60, 100, 100), Rect(0, 0, 100, 40)]) == [Rect(0, 40, 100, 60)]
+    assert uncovered([target], [Rect(0, 0, 99, 100)]) == [Rect(99, 0, 100, 100)]
 
 
 @pytest.mark.parametrize("flavour, w, l", [("n18", 0.425, 0.155), ("p18", 0.42, 0.275), ("n5", 0.425, 0.505),

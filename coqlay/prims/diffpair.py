@@ -39,7 +39,7 @@ def diffpair(flavour, w, l, units=1, dummies=1, name=None):
     active = []
     for k, order in enumerate(row_orders(units)):
         row, centres, fingers = mos_row.draw(f"{name}_row{k}", flavour, w, l, ends + order + ends, nets,
-                                             body=body, ports=ports)
+                                             body=body, ports=ports, ring=False)
         active.append((row, centres, fingers))
 
     # the dummy rows take the active rows' diffusion breaks, so that every finger has a neighbour above and below
@@ -48,7 +48,8 @@ def diffpair(flavour, w, l, units=1, dummies=1, name=None):
         raise KitError("units", "the two rows of the centroid break their diffusion at different fingers")
     width = len(active[0][2])
     dummy, dummy_centres, _ = mos_row.draw(f"{name}_dummy", flavour, w, l, DUMMY * width, body=body,
-                                           ports=[body], dummy_row=True, breaks=breaks)
+                                           ports=[body], dummy_row=True, breaks=breaks,
+                                           ring=False)
     rows = [(dummy, dummy_centres)] + [(row, centres) for row, centres, _ in active] + [(dummy, dummy_centres)]
 
     cell = Cell(name, source)

@@ -22,6 +22,12 @@ def rows():
         mos_row("p18", 0.42, 0.15, "DAAD", name="row_p18_small"),
         mos_row("p18", 2, 0.5, "DAABBAAD", name="row_p18_large"),
         mos_row("n18", 0.42, 0.15, "DABCABCD", name="row_n18_three"),
+        # the widest W that the tap strip reaches over two tracks, and rows that need their ring
+        mos_row("n5", 13.3, 1, "DAAD", name="row_n5_reach"),
+        mos_row("p5", 13.3, 1, "DAAD", name="row_p5_reach"),
+        mos_row("n5", 100, 0.5, "DAAD", name="row_n5_wide"),
+        mos_row("p5", 100, 0.5, "DAAD", name="row_p5_wide"),
+        mos_row("n5", 12.755, 0.83, "DBBBABAD", name="row_n5_lu2"),
     ]
 
 
@@ -33,6 +39,7 @@ def mirrors():
         ("n18", mirror("n18", 1, 0.5, (1, 2))),
         ("p18", mirror("p18", 1, 0.5, (1, 4))),
         ("n18", mirror("n18", 0.425, 0.155, (1, 3))),
+        ("n5", mirror("n5", 13.5, 19.345, (4, 6), dummies=2, name="mirror_n5_lu2")),
     ]
 
 
@@ -56,9 +63,9 @@ def enclosures():
 def gallery():
     """Every cell, and the names of the bare ones, which are drawn without a ring for use inside one."""
     parts = mirrors() + pairs()
-    bare = rows() + [cell for _, cell in parts]
-    rung = [ringed(cell, flavour) for flavour, cell in parts]
-    return bare + rung + enclosures(), [cell.name for cell in bare]
+    drawn = rows() + [cell for _, cell in parts]
+    rung = [ringed(cell, flavour) for flavour, cell in parts if not cell.ring]
+    return drawn + rung + enclosures(), [cell.name for cell in drawn if not cell.ring]
 
 
 def cells():

@@ -26,6 +26,7 @@ class Ring:
     hole: Rect             # inner edge of the tap
     outer: Rect            # outer edge of everything the ring paints
     sides: tuple           # met1 rectangles, bottom, top, left, right
+    contacts: tuple        # contact strips, bottom, top, left, right
 
 
 def well_enclosure(thick):
@@ -88,7 +89,7 @@ def paint_ring(cell, kind, inner, thick=False, margin=MARGIN, fill=False):
             for rect in frame(well, WIDTH + 2 * enc):
                 cell.paint("nwell", rect)
         outer = outer.union(well)
-    return Ring(kind, tap, hole, outer, sides)
+    return Ring(kind, tap, hole, outer, sides, (bottom, top, left, right))
 
 
 def strap_left(cell, ring, pin, inner):
@@ -122,6 +123,8 @@ def ringed(inner, flavour, body=None, name=None):
     so that the ring and the devices share one n-well.
     """
     fl = get_flavour(flavour)
+    if inner.ring:
+        raise KitError("inner", f"{inner.name} already has its own ring")
     kind = "p" if fl.polarity == "n" else "n"
     body = body or ("vss" if fl.polarity == "n" else "vdd")
     cell = Cell(name or f"{inner.name}_ring", f"ringed({inner.source}, {flavour!r}, {body!r})")

@@ -4,8 +4,9 @@ import re
 from dataclasses import dataclass
 
 from ..cell import Cell
-from ..geometry import GRID, Rect, half
+from ..geometry import GRID, Rect, half, uncovered
 from ..kit import RULES, KitError, flavour as get_flavour, um
+from .guardring import paint_ring, strap_left
 
 DUMMY = "D"
 NET = re.compile(r"^[a-z][a-z0-9_]*$")
@@ -17,7 +18,6 @@ TRACK_PITCH = 600
 VIA = 260                  # via1 as Magic draws it, cut and enclosure
 COLUMN = 260               # met1 column width
 VIA_END = RULES["via.5a"] - RULES["via.4a"]
-LATCHUP = 15000            # LU.2 and LU.3, diffusion to its tap
 
 
 @dataclass(frozen=True)
@@ -156,11 +156,12 @@ def pitch_of(l):
 
 
 def draw(name, flavour, w, l, pattern, nets=None, body="b", ports=None, source=None, dummy_row=False,
-         breaks=()):
+         breaks=(), ring=True):
     """Draw the row; returns the cell and the gate centres of each device in nm.
 
     The cell also carries its tracks (net and met2 rectangle), its body rail and its right edge, for
-    primitives that stack rows.
+    primitives that stack rows. Where the tap strip under the row can't reach all of the diffusion
+    (LU.2, LU.3), the row is drawn inside a ring tied to the body rail, or refused when `ring` is false.
     """
     fl = get_flavour(flavour)
     w, l = um(w, "w"), um(l, "l")
@@ -211,8 +212,6 @@ def draw(name, flavour, w, l, pattern, nets=None, body="b", ports=None, source=N
     sd_y = {net: 800 + TRACK_PITCH * t for t, net in enumerate(sd_nets)}
     y_diff = (max(sd_y.values()) + TRACK // 2 if sd_y else RAIL) + 400
     y_top = y_diff + w
-    if y_top - (RAIL + TAP) // 2 > LATCHUP:
-        raise KitError("w", f"{w / 1000:g} um puts diffusion more than 15 um from the body tap (LU.2, LU.3)")
     y_pc = y_top + 300
     gate_y = {net: y_pc + 800 + TRACK_PITCH * t for t, net in enumerate(gate_nets)}
 
@@ -289,6 +288,26 @@ def draw(name, flavour, w, l, pattern, nets=None, body="b", ports=None, source=N
     missing = set(track_rects) - set(order) - {body}
     if missing:
         raise KitError("ports", f"nets {', '.join(sorted(missing))} have no port")
+
+    # latch-up reach, and the ring where the strip falls short
+    rule = "lu.2" if fl.polarity == "n" else "lu.3"
+    reach = RULES[rule]
+    diffusion = [Rect(x0, y_diff, x1, y_top) for x0, x1 in diffs]
+    contacts = [tap_c]
+    if uncovered(diffusion, [c.grow(reach) for c in contacts]):
+        if not ring:
+            raise KitError("w", f"{w / 1000:g} um puts diffusion more than {reach / 1000:g} um from the "
+                                f"body tap contact ({rule.upper()}), and this row is drawn without a ring")
+        rail_pin = next((pin for pin in cell.pins if pin.name == body), None)
+        if rail_pin is None:
+            raise KitError("ports", f"the body net '{body}' has no port, so the ring that W needs can't be tied")
+        inner = cell.bbox
+        cell.ring = paint_ring(cell, "p" if fl.polarity == "n" else "n", inner, fl.thick, fill=bool(fl.well))
+        strap_left(cell, cell.ring, rail_pin, inner)
+        contacts.extend(cell.ring.contacts)
+        if uncovered(diffusion, [c.grow(reach) for c in contacts]):
+            raise KitError("w", f"{w / 1000:g} um in a row {(row_x1 - row_x0) / 1000:g} um long leaves "
+                                f"diffusion out of the ring's reach ({rule.upper()}); split the row")
 
     # netlist, dummies left out
     count = {}

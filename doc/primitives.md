@@ -38,11 +38,35 @@ The row is built from the bottom up:
 A net that has a gate track and a source or drain track, or a gate track and the body rail, is joined by a met1
 riser at the right end of the row. Adjacent fingers share diffusion wherever their nets allow it, and the
 orientation of each finger is chosen so that the fewest diffusion breaks remain. An even palindrome is solved
-on its left half and mirrored, so that breaks stand symmetrically. W is limited to keep the whole diffusion
-within 15 um of the body tap (LU.2, LU.3).
+on its left half and mirrored, so that breaks stand symmetrically.
 
 The pin order is the drain, gate and source of each device in the order of first appearance, then the body.
 Gate-only nets are inputs and the rest are inout.
+
+### Latch-up reach
+
+The body tap must reach every diffusion edge of the row (LU.2, LU.3). Magic's DRC deck grows each tap contact, not
+the tap, in square steps to 14.915 um in all, so the strip under a row serves diffusion up to 14.915 um above the
+top edge of its contact, which lies at y = 0.335 um. Over two tracks (a mirror) the widest W on the strip alone is
+13.3 um, and over three tracks (two devices on a shared source) it is 12.7 um.
+
+Where the diffusion reaches further, the row is drawn inside a ring from `paint_ring`, tied to the body rail on
+met1, and every diffusion edge must then lie within reach of the strip or of a side of the ring. This draws any W
+up to the model bins' 100 um in a short row. At W = 100 um a row holds up to 30 n5 fingers of L = 0.5 um. A longer
+row is refused once W passes 25.6 um, where neither the strip nor the ring's top side reaches the middle of its
+fingers, and must be split. The rows of a pair are stacked, so `diffpair` takes no ring and refuses W past its
+strips' reach (12.7 um). A ringed row carries its ring, and `ringed()` refuses it.
+
+A probe run of signoff drc on 2026-12-20 drew 13.305 um rows in n5 and p5 without the ring, and Magic flagged LU.2
+and LU.3 at y = 15.252 um, one grid step past the edge. The gallery holds both edges and the two draws that passed
+the earlier reach test (taken from the tap's edge and 15 um) but failed LU.2:
+
+| cell | call | ring |
+|---|---|---|
+| row_n5_reach, row_p5_reach | `mos_row("n5", 13.3, 1, "DAAD")` and the same in p5 | none |
+| row_n5_wide, row_p5_wide | `mos_row("n5", 100, 0.5, "DAAD")` and the same in p5 | yes |
+| row_n5_lu2 | `mos_row("n5", 12.755, 0.83, "DBBBABAD")` | yes |
+| mirror_n5_lu2 | `mirror("n5", 13.5, 19.345, (4, 6), dummies=2)` | yes |
 
 ## mirror
 
@@ -161,12 +185,18 @@ areas are those of `signoff run signoff/primitives.toml` in the clean-clone CI r
 | row_p18_small | p18 | 0.42 | 0.15 | DAAD | 19.8 |
 | row_p18_large | p18 | 2 | 0.5 | DAABBAAD | 64.4 |
 | row_n18_three | n18 | 0.42 | 0.15 | DABCABCD | 50.2 |
+| row_n5_reach | n5 | 13.3 | 1 | DAAD | 137.4 |
+| row_p5_reach | p5 | 13.3 | 1 | DAAD | 138.3 |
+| row_n5_wide | n5 | 100 | 0.5 | DAAD, in its own ring | 892.3 |
+| row_p5_wide | p5 | 100 | 0.5 | DAAD, in its own ring | 921.5 |
+| row_n5_lu2 | n5 | 12.755 | 0.83 | DBBBABAD, in its own ring | 297.7 |
 | mirror_n5_1x4 | n5 | 2 | 4 | 1:4 | 320.6 |
 | mirror_p5_1x8 | p5 | 2 | 1 | 1:8 | 169.8 |
 | mirror_nnat_1x4 | nnat | 2 | 0.9 | 1:4 | 98.1 |
 | mirror_n18_1x2 | n18 | 1 | 0.5 | 1:2 | 41.5 |
 | mirror_p18_1x4 | p18 | 1 | 0.5 | 1:4 | 57.4 |
 | mirror_n18_1x3 | n18 | 0.425 | 0.155 | 1:3 | 34.8 |
+| mirror_n5_lu2 | n5 | 13.5 | 19.345 | 4:6, two dummies, in its own ring | 9385.6 |
 | pair_n5_small | n5 | 1 | 0.5 | 1 unit | 223.8 |
 | pair_n5_large | n5 | 4 | 1 | 2 units | 617.4 |
 | pair_p5_small | p5 | 1 | 0.5 | 1 unit | 235.1 |
@@ -178,7 +208,8 @@ areas are those of `signoff run signoff/primitives.toml` in the clean-clone CI r
 | pair_p18_small | p18 | 0.42 | 0.15 | 1 unit | 166.2 |
 | pair_p18_large | p18 | 4 | 0.5 | 2 units | 462.9 |
 
-Every mirror and pair also stands in its ring, as the cell of the same name with `_ring` added.
+Every mirror and pair drawn without a ring of its own also stands in a ring, as the cell of the same name with
+`_ring` added.
 
 | ringed cell | ring | area (um2) | ringed cell | ring | area (um2) |
 |---|---|---|---|---|---|
@@ -198,7 +229,7 @@ Every mirror and pair also stands in its ring, as the cell of the same name with
 
 DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction pass on every cell. `mirror_n18_1x3`
 takes the path for two odd sides, with diffusion breaks, at a length that is an odd number of grid steps. The
-rings check passes every ringed and deep n-well cell and finds each of the 27 bare cells without its ring.
+rings check passes every ringed and deep n-well cell and finds each of the 29 bare cells without its ring.
 
 ## Mirror ratio
 

@@ -5,7 +5,7 @@ fails CI.
 
 | case | what happens | where |
 |---|---|---|
-| mos_row W near the latch-up limit | W is refused once the far diffusion edge lies over 15 um from the single body tap strip, so the model bins' W maximum of 100 um can't be drawn in one finger. A second tap strip above the row would lift this. | `coqlay/prims/mos_row.py` |
+| long rows at large W | a row is ringed where its tap strip can't reach the diffusion, but a row longer than about 28 um (30 n5 fingers of L = 0.5 um) is refused once W passes 25.6 um, because neither the strip nor the ring's top side reaches the middle of its fingers. Taps between the fingers would lift this. `diffpair` takes no ring and stops at 12.7 um. | `coqlay/prims/mos_row.py` |
 | mirror with both sides odd (1:1, 1:3, 3:5) | no palindrome of two-finger units exists, so the fingers are spread one by one and the row takes diffusion breaks next to the odd runs. The centroids still coincide, but the fingers beside a break see other diffusion edges than the rest. | `coqlay/prims/mirror.py` |
 | stress effects in the ratio | the extracted netlist carries no sa, sb or well-proximity terms, so mirror_ratio reads 0 % at every corner (the tt run of 2026-12-19 gave at most 2.5e-10 %). The figure can't show a systematic error from finger position. | `benches/mirror.sp` |
 | mos_row default name | a row drawn without a name is named from its flavour, W, L and pattern only, so two rows that differ only in their nets would write the same files. The gallery names every cell. | `coqlay/prims/mos_row.py` |
@@ -13,6 +13,6 @@ fails CI.
 | n+ ring partly outside its n-well | the n+ tap is cut to the n-well that holds the PMOS before the closure test, so a ring that runs partly outside the well passes when the part inside still closes. | `coqlay/checks/rings.py` |
 | tap under both implants | a tap region under both psdm and nsdm counts as a p+ ring and as an n+ ring. Magic does not write such a tap from Coqlay's layers. | `coqlay/checks/rings.py` |
 | which net a ring is on | the rings check asks that a ring be joined to some labelled net through contacts and metal up to met3. It does not ask which net, so a p+ ring tied to a signal net passes, and it does not look at the ring's distance from the devices. A ring tied only through met4 or met5, or labelled only in a parent cell, fails. | `coqlay/checks/rings.py` |
-| rings check on large blocks | each failing gate is tested against every tap polygon, and every cell's conductors are traced into nets. The 45 gallery cells take about 1.5 s in all, and a whole regulator may take much longer. | `coqlay/checks/rings.py` |
+| rings check on large blocks | each failing gate is tested against every tap polygon, and every cell's conductors are traced into nets. The 51 gallery cells take about 3 s in all (make rings on 2026-12-20, with mirror_n5_lu2 at 9400 um2 the largest), and a whole regulator may take much longer. | `coqlay/checks/rings.py` |
 | lone guardring cell | a ring with nothing inside holds no device, and signoff's lvs refuses a schematic with no device, so `guardring()` alone is not in the gallery. The ring is signed off inside the 16 ringed cells and the two deep n-well cells. | `coqlay/prims/guardring.py` |
 | nested rings | where two rings enclose a gate, one tied ring is enough, so a floating inner ring passes beside a tied outer one. | `coqlay/checks/rings.py` |
