@@ -208,3 +208,9 @@ def test_strap_needs_a_left_rail():
     with pytest.raises(KitError) as caught:
         enclose(bare, "vint", "vss", "wrong_well")
     assert caught.value.parameter == "nets"
+
+
+def test_enclose_refuses_a_ringed_row():
+    with pytest.raises(KitError) as caught:
+        enclose(mirror("n18", 14, 0.5, (1, 2)), "vint", "vdd", "wide", nets={"vss": "vint"})
+    assert caught.value.parameter == "inner"

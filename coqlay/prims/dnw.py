@@ -35,6 +35,8 @@ def enclose(inner, pwell, nwell, name, thick=False, nets=None):
     """
     if pwell == nwell:
         raise KitError("nets", f"the p-well and the n-well are both on '{pwell}'")
+    if inner.ring:
+        raise KitError("inner", f"{inner.name} has its own ring; draw it at a W that its tap strip serves")
     nets = nets or {}
     cell = Cell(name, f"enclose({inner.source}, {pwell!r}, {nwell!r})")
     cell.place(inner, 0, 0, "", nets)

@@ -127,7 +127,8 @@ without devices can't pass signoff's lvs, so the ring is signed off inside the r
 and 0.4 um outside it, as Magic checks nwell.5a, and an n+ ring runs along its middle. `enclose(cell, pwell,
 nwell, name)` draws a cell inside it, with the p+ ring as pin `pwell`, the n+ ring as pin `nwell`, and an inner
 met1 pin on the p-well's net strapped to the p+ ring. The devices inside take the p-well as their body, because
-Magic extracts the region under the deep n-well as a node of its own.
+Magic extracts the region under the deep n-well as a node of its own. A row that carries its own ring for
+latch-up reach is refused, so a cell inside a deep n-well must keep W within its tap strip's reach.
 
 `top_load()` draws `dnw_top_load`, a load in the style of the regulator's top half: an n18 1:2 mirror on the
 p-well, and a p18 1:4 mirror in its own n+ ring, both inside one deep n-well. The p18 ring reaches the n-well ring
@@ -170,7 +171,8 @@ when every other cell passes and every bare cell fails, 1 on a failure and 2 on 
 ## Gallery
 
 `coqlay/prims/gallery.py` lists the cells that are signed off on their own in `signoff/primitives.toml`. The
-areas are those of `signoff run signoff/primitives.toml` in the clean-clone CI run of commit 392f292 on 2026-12-20.
+areas are those of `signoff run signoff/primitives.toml` in the clean-clone CI run of commit 392f292 on 2026-12-20,
+and those of the six latch-up cells from the clean-clone CI run of commit 5d86bd4 on the same day.
 
 | cell | flavour | W (um) | L (um) | pattern or ratio | area (um2) |
 |---|---|---|---|---|---|
