@@ -6,9 +6,9 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS := $(shell nproc)
-BENCHES = mirror pair_n5 pair_p18
+BENCHES = mirror pair_n5 pair_p18 mimcap decap
 
-.PHONY: prims rings netlists fresh-netlists signoff judge test clean
+.PHONY: prims blocks rings netlists fresh-netlists signoff judge test clean
 
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must hold sky130A)
@@ -27,11 +27,18 @@ prims:
 	  'magic -dnull -noconsole -rcfile $(MAGICRC) CELL.tcl > CELL.magic.log 2>&1 && test -s CELL.mag && test -s CELL.gds \
 	    || { echo "magic failed on CELL, see build/prims/CELL.magic.log"; exit 255; }'
 
+blocks:
+	$(GENERATE) -m coqlay.blocks.midrail_decap build/blocks
+	cd build/blocks && xargs -a blocks.list -P $(JOBS) -I CELL sh -c \
+	  'magic -dnull -noconsole -rcfile $(MAGICRC) CELL.tcl > CELL.magic.log 2>&1 && test -s CELL.mag && test -s CELL.gds \
+	    || { echo "magic failed on CELL, see build/blocks/CELL.magic.log"; exit 255; }'
+
 # the bare cells of the gallery have no ring by design, and the check must find each of them lacking
 rings: $(VENV)/ready
 	test -s build/prims/gallery.list || { echo "no build/prims/gallery.list: run make prims first"; exit 1; }
+	test -s build/blocks/blocks.list || { echo "no build/blocks/blocks.list: run make blocks first"; exit 1; }
 	$(PYTHON) -m coqlay.checks.rings --bare build/prims/gallery.bare \
-	  $$(sed 's|.*|build/prims/&.gds|' build/prims/gallery.list)
+	  $$(sed 's|.*|build/prims/&.gds|' build/prims/gallery.list) $$(sed 's|.*|build/blocks/&.gds|' build/blocks/blocks.list)
 
 # xschem writes an absolute sch_path line, which would differ between checkouts
 fresh-netlists:
@@ -55,12 +62,12 @@ judge:
 	  tail -n 1 build/$$(basename $$config .toml).signoff.txt | grep -q -E '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; exit $$status
 
-signoff: prims fresh-netlists
+signoff: prims blocks fresh-netlists
 	$(MAKE) judge
 
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) prims fresh-netlists
+	$(MAKE) prims blocks fresh-netlists
 	$(MAKE) rings
 	$(MAKE) judge
 	@echo "signoff/pending:"; cat signoff/pending

@@ -34,6 +34,16 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Cap:
+    name: str
+    model: str
+    top: str
+    bottom: str
+    w: int
+    l: int
+
+
+@dataclass(frozen=True)
 class Instance:
     name: str
     cell: str
@@ -47,6 +57,7 @@ class Cell:
     shapes: list = field(default_factory=list)
     pins: list = field(default_factory=list)
     devices: list = field(default_factory=list)
+    caps: list = field(default_factory=list)
     subcells: list = field(default_factory=list)
     instances: list = field(default_factory=list)
     ring: object = None
@@ -64,8 +75,11 @@ class Cell:
     def device(self, *args, **kwargs):
         self.devices.append(Device(*args, **kwargs))
 
+    def cap(self, *args, **kwargs):
+        self.caps.append(Cap(*args, **kwargs))
+
     def place(self, other, dx, dy, prefix, nets=None):
-        """Copy another cell's shapes and devices in flat, moved by dx, dy, with nets renamed by `nets`.
+        """Copy another cell's shapes, devices and capacitors in flat, moved by dx, dy, with nets renamed by `nets`.
 
         Its pins are left out.
         """
@@ -75,6 +89,9 @@ class Cell:
         for dev in other.devices:
             d, g, s, b = (nets.get(net, net) for net in (dev.d, dev.g, dev.s, dev.b))
             self.devices.append(Device(f"{prefix}{dev.name}", dev.model, d, g, s, b, dev.w, dev.l))
+        for cap in other.caps:
+            top, bottom = (nets.get(net, net) for net in (cap.top, cap.bottom))
+            self.caps.append(Cap(f"{prefix}{cap.name}", cap.model, top, bottom, cap.w, cap.l))
 
     @property
     def bbox(self):

@@ -45,7 +45,7 @@ RULES = {
     "li.1": 170,           # local interconnect width
     "li.3": 170,           # local interconnect spacing
     "li.5": 80,            # local interconnect enclosure of contact, one direction
-    "li.6": 56100,         # local interconnect area, nm^2 / 1000
+    "li.6": 56100,         # local interconnect area, nm^2
     "mcon.1": 170,
     "mcon.2": 190,
     "met1.1": 140,
@@ -60,6 +60,29 @@ RULES = {
     "met2.2": 140,
     "met2.4": 55,
     "met2.5": 85,
+    "via2.1a": 200,        # via2 cut
+    "via2.4": 40,          # met2 enclosure of via2
+    "via2.4a": 85,         # met2 enclosure of via2, one direction
+    "met3.1": 300,
+    "met3.2": 300,
+    "met3.3d": 400,        # spacing of met3 wider than 3 um
+    "met3.4": 65,          # met3 enclosure of via2
+    "via3.1": 200,         # via3 cut
+    "via3.4": 60,          # met3 enclosure of via3
+    "via3.5": 90,          # met3 enclosure of via3, one direction
+    "met4.1": 300,
+    "met4.2": 300,
+    "met4.3": 65,          # met4 enclosure of via3
+    "met4.5b": 400,        # spacing of met4 wider than 3 um
+    "capm.1": 1000,        # MIM top plate width
+    "capm.2a": 840,        # MIM top plate spacing
+    "capm.2b": 1200,       # spacing of bottom plates, each met3 under a top plate grown by capm.3
+    "capm.3": 140,         # met3 enclosure of the top plate
+    "capm.4": 140,         # top plate enclosure of a via3 cut
+    "capm.5": 140,         # top plate to a via3 cut
+    "capm.8": 140,         # top plate to a via2 cut
+    # Magic's deck (capm.11) asks 1.34 um from a top plate to met3 of another bottom plate, the KLayout deck 0.5 um
+    "capm.11": 1340,
     "nwell.1": 840,
     "nwell.2a": 1270,
     # Magic grows each tap contact in steps to 14.915 um, 17 x 0.84 + 0.635 for p+ and 11 x 1.27 + 0.945 for
@@ -67,6 +90,18 @@ RULES = {
     "lu.2": 14915,         # n diffusion to a p+ tap contact
     "lu.3": 14915,         # p diffusion to an n+ tap contact
 }
+
+
+# Magic's via2, via3 and MIM contact types as drawn: the cut and the enclosure that Magic adds around it
+VIA2 = RULES["via2.1a"] + 2 * RULES["via2.4"]
+VIA3 = RULES["via3.1"] + 2 * RULES["via3.4"]
+MIM_CONTACT_INSET = RULES["capm.4"] - RULES["via3.4"]
+
+# cap_mim_m3_1: the model is ca (w + dw)(l + dw); its ca and dw are sw_cap_mim_ca and sw_cap_mim_dw of the
+# continuous models' parameters_cap_{nom,high,low}.spice, read by coqlay.measure.mimcap
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+MIM_PARAMETERS = "libs.tech/combined/continuous/parameters_cap_{corner}.spice"
+MIM_CA_NOMINAL = 2.0       # fF/um^2, sw_cap_mim_ca at the nominal corner, for drawn capacitance
 
 
 @dataclass(frozen=True)
@@ -161,6 +196,9 @@ GDS_LAYERS = {
     "met2": (69, 20),
     "via2": (69, 44),
     "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "capm": (89, 44),
 }
 
 # text and pin label layers Magic writes for each routing layer
@@ -169,4 +207,5 @@ GDS_LABELS = {
     "met1": ((68, 5), (68, 16)),
     "met2": ((69, 5), (69, 16)),
     "met3": ((70, 5), (70, 16)),
+    "met4": ((71, 5), (71, 16)),
 }

@@ -11,6 +11,8 @@ def render(cell):
     for dev in cell.devices:
         lines.append(f"X{dev.name} {dev.d} {dev.g} {dev.s} {dev.b} {dev.model} "
                      f"w={_value(dev.w)} l={_value(dev.l)}")
+    for cap in cell.caps:
+        lines.append(f"X{cap.name} {cap.top} {cap.bottom} {cap.model} w={_value(cap.w)} l={_value(cap.l)}")
     for sub in cell.instances:
         lines.append(f"X{sub.name} {' '.join(sub.nets)} {sub.cell}")
     lines += [".ends", ""]

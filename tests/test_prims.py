@@ -6,7 +6,7 @@ import pytest
 import coqlay.magic
 import coqlay.netlist
 from coqlay.geometry import Rect, uncovered
-from coqlay.kit import FLAVOURS, GRID, RULES, KitError
+from coqlay.kit import FLAVOURS, GRID, MIM_MODEL, RULES, KitError
 from coqlay.prims import gallery
 from coqlay.prims.diffpair import diffpair
 from coqlay.prims.guardring import ringed
@@ -63,11 +63,14 @@ def test_gallery_views_agree(cell):
 
     devices = device_lines(spice)
     assert devices
-    models = {fl.model for fl in FLAVOURS.values()}
-    assert {tokens[5] for tokens in devices} <= models
+    models = {fl.model for fl in FLAVOURS.values()} | {MIM_MODEL}
+    used = {next(token for token in tokens[1:] if token.startswith("sky130_fd_pr__")) for tokens in devices}
+    assert used <= models
     flavour = cell.name.split("_")[1]
     if flavour in FLAVOURS:
-        assert {tokens[5] for tokens in devices} == {FLAVOURS[flavour].model}
+        assert used == {FLAVOURS[flavour].model}
+    if cell.name.startswith("mimcap_"):
+        assert used == {MIM_MODEL}
 
 
 # unit and dummy counts

@@ -5,6 +5,7 @@ import sys
 from .diffpair import diffpair
 from .dnw import enclose, top_load
 from .guardring import ringed
+from .mimcap import mimcap
 from .mirror import mirror
 from .mos_row import mos_row
 
@@ -60,12 +61,17 @@ def enclosures():
     ]
 
 
+def capacitors():
+    arrays = [mimcap(size, count, count) for size in (10, 20, 30) for count in (2, 4)]
+    return arrays + [mimcap(10, 4, 4, dummies=True)]
+
+
 def gallery():
     """Every cell, and the names of the bare ones, which are drawn without a ring for use inside one."""
     parts = mirrors() + pairs()
     drawn = rows() + [cell for _, cell in parts]
     rung = [ringed(cell, flavour) for flavour, cell in parts if not cell.ring]
-    return drawn + rung + enclosures(), [cell.name for cell in drawn if not cell.ring]
+    return drawn + rung + enclosures() + capacitors(), [cell.name for cell in drawn if not cell.ring]
 
 
 def cells():
