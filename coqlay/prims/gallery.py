@@ -8,6 +8,7 @@ from .guardring import ringed
 from .mimcap import mimcap
 from .mirror import mirror
 from .mos_row import mos_row
+from .tg5 import tg5
 
 
 def rows():
@@ -66,12 +67,19 @@ def capacitors():
     return arrays + [mimcap(10, 4, 4, dummies=True)]
 
 
+def gates():
+    return [
+        tg5(4, 8, fingers=2, name="tg5_small"),
+        tg5(41, 41, fingers=4, inverter=True, name="tg5_large"),
+    ]
+
+
 def gallery():
     """Every cell, and the names of the bare ones, which are drawn without a ring for use inside one."""
     parts = mirrors() + pairs()
     drawn = rows() + [cell for _, cell in parts]
     rung = [ringed(cell, flavour) for flavour, cell in parts if not cell.ring]
-    return drawn + rung + enclosures() + capacitors(), [cell.name for cell in drawn if not cell.ring]
+    return drawn + rung + enclosures() + capacitors() + gates(), [cell.name for cell in drawn if not cell.ring]
 
 
 def cells():
