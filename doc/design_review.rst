@@ -18,7 +18,9 @@ part of the project covers it yet.
      - open (regulator sizing study)
    * - R3
      - 36 pF of MIM fails the decap row at cap-high
-     - open (decap row, with midrail_decap)
+     - the decap row of ``signoff/midrail_reg.toml`` on ``midrail_decap`` (18 units of 30 um, 32.4 pF drawn), met at
+       every corner from 29.1 pF (cap-low) to 36.9 pF (cap-high) in the run of 2026-12-20 on the tree of commit
+       0db71c0; ``tests/test_mimcap.py`` holds each value against the kit's formula
    * - R4
      - one unit of M1 as the sense copy
      - open (sense study, trip_hi_mc and trip_lo_mc)

@@ -141,6 +141,52 @@ by a met2 strap across the p+ ring.
 | vint | p-well, the n18 sources and body |
 | vdd | n-well and the deep n-well, the p18 sources and body |
 
+## mimcap
+
+`mimcap(w, rows, columns, l=None, dummies=False)` draws rows by columns of cap_mim_m3_1 units of w by l um (square
+when l is not given) on one met3 bottom plate. Top plates stand 1 um apart and 1 um inside the edge of the bottom
+plate. Each top plate is contacted by one via3 strip, 1 um high and across its whole width, under a met4 strip of
+the same size. The strips are joined along each row, and the rows by one 0.4 um met4 spine over the first column.
+With `dummies`, a ring of units surrounds the array, and each dummy's met4 strip runs out to a via3 on the bottom
+plate, so the dummies sit between bottom plate and bottom plate and add nothing.
+
+| pin | layer | function |
+|---|---|---|
+| top | met4 | every active top plate |
+| bot | met3 | the bottom plate |
+
+The top plate comes first in the netlist, as lvs expects. A side under 1 um (capm.1), a length off the grid, no
+whole number of rows or columns, more than 1024 units with the dummies, and both plates on one net are refused.
+
+Only strips of met4 lie over the plates, because Magic adds met4-to-met3 overlap capacitance wherever met4 crosses
+the bottom plate, also through the top plate, which shields it in silicon. With met4 over the whole plate, a 2x2
+array of 10 um units extracted 41 fF of such capacitance, 5 % of its 0.82 pF, and with the strips 11 fF
+(`signoff extract` of both layouts on 2026-12-20).
+
+The gallery holds 2x2 and 4x4 arrays of 10, 20 and 30 um units, and a 4x4 array of 10 um units with its dummy ring.
+
+## tg5
+
+`tg5(wn, wp, l=0.5, fingers=None, inverter=False)` draws a transmission gate between a and b: an n5 row on gnd in
+its p+ ring and, 1 um above it, a p5 row on vdd in its n+ ring. wn and wp are totals in um, split into `fingers`
+fingers of each device with a dummy at both ends of each row. Without `fingers`, the generator takes the fewest
+that keep both finger widths on the grid and within the tap strip's reach (13.3 um, or 12.7 um with the inverter,
+whose output takes a third track). Met3 straps right of the rings join the two rows' met2 tracks through via2.
+
+With `inverter`, one more finger of each row, behind a dummy, forms an inverter from en to enb, so the gate needs
+only en. The inverter's devices have the switch's finger width.
+
+| pin | layer | function |
+|---|---|---|
+| a, b | met3 | the switched terminals |
+| en | met3 with the inverter, met2 without | NMOS gate, on when high |
+| enb | met2, only without the inverter | PMOS gate, on when low |
+| vdd | met1 | PMOS body and ring, inverter supply |
+| gnd | met1 | NMOS body and ring, inverter return |
+
+A width under 0.42 um a finger or past the reach, a length outside 0.5 to 20 um, a finger count that does not split
+both widths on the grid, and an `inverter` that is not true or false are refused.
+
 ## Rings check
 
 Extraction can't show a missing guard ring, so `coqlay.checks.rings` reads the GDS that Magic writes for each
@@ -229,9 +275,28 @@ Every mirror and pair drawn without a ring of its own also stands in a ring, as 
 | dnw_top_load | n18 1:2 mirror (1 um, 0.5 um) and p18 1:4 mirror (1 um, 0.5 um) in its n+ ring | 406.4 |
 | dnw_n18_1x2 | n18 1:2 mirror (1 um, 0.5 um) | 158.7 |
 
+| capacitor cell | units | unit (um) | area (um2) |
+|---|---|---|---|
+| mimcap_10_2x2 | 2x2 | 10 | 529 |
+| mimcap_10_4x4 | 4x4 | 10 | 2025 |
+| mimcap_20_2x2 | 2x2 | 20 | 1849 |
+| mimcap_20_4x4 | 4x4 | 20 | 7225 |
+| mimcap_30_2x2 | 2x2 | 30 | 3969 |
+| mimcap_30_4x4 | 4x4 | 30 | 15 625 |
+| mimcap_10_4x4_dummy | 4x4 in a ring of 20 dummies | 10 | 4489 |
+
+| gate cell | wn, wp (um) | L (um) | fingers | inverter | area (um2) |
+|---|---|---|---|---|---|
+| tg5_small | 4, 8 | 0.5 | 2 | no | 202.4 |
+| tg5_large | 41, 41 | 0.5 | 4 | yes | 570.0 |
+
+The areas of the capacitor and gate cells are from `signoff run signoff/primitives.toml` on 2026-12-20, on the
+tree committed as d851ef3.
+
 DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction pass on every cell. `mirror_n18_1x3`
 takes the path for two odd sides, with diffusion breaks, at a length that is an odd number of grid steps. The
-rings check passes every ringed and deep n-well cell and finds each of the 29 bare cells without its ring.
+rings check passes every ringed, deep n-well and gate cell, passes the capacitor cells as holding no MOS gate, and
+finds each of the 29 bare cells without its ring.
 
 ## Mirror ratio
 
@@ -295,6 +360,64 @@ pair (4 um by 0.5 um, 8 fingers). The 99 % chi-square intervals of the sigma of 
 (n5) and 1.62 to 2.92 mV (p18). Each holds its hand figure and excludes half and twice it. Both means lie within
 3 sigma / sqrt(40) of zero. `tests/test_pair_hand.py` repeats this comparison.
 
+## MIM capacitance
+
+The testbench `xschem/mimcap_tb.sch` drives the top plate of each gallery array with 1 V at 1 MHz, its bottom
+plate at ground, and prints the capacitance from the current as `c_NAME_pf`. The bench's post script,
+`python3 -m coqlay.measure.mimcap`, reads the capacitor parameter file that the run's deck included, takes ca and
+dw from it, sums ca (w + dw)(l + dw) over the units that the array's netlist draws between two nets, and prints
+the error of the extracted array against that sum as `err_NAME_pct`. The rows are the project's own and binding:
+every array within 3 % of the kit's formula at every corner.
+
+| corner | ca (fF/um2) | dw (um) |
+|---|---|---|
+| tt (nominal) | 2.00 | 0.150 |
+| ss, fs (cap-high) | 2.23 | 0.245 |
+| ff, sf (cap-low) | 1.78 | 0.055 |
+
+| row | tt | cap-high | cap-low |
+|---|---|---|---|
+| mimcap_formula_10_2x2 | +1.56 % | +1.37 % | +1.78 % |
+| mimcap_formula_10_4x4 | +1.50 % | +1.32 % | +1.72 % |
+| mimcap_formula_20_2x2 | +0.76 % | +0.67 % | +0.86 % |
+| mimcap_formula_20_4x4 | +0.73 % | +0.65 % | +0.83 % |
+| mimcap_formula_30_2x2 | +0.50 % | +0.45 % | +0.57 % |
+| mimcap_formula_30_4x4 | +0.48 % | +0.43 % | +0.55 % |
+| mimcap_formula_10_4x4_dummy | +1.50 % | +1.32 % | +1.72 % |
+
+The figures are from `signoff run signoff/primitives.toml` on 2026-12-20, on the tree committed as d851ef3, and
+are kept in `tests/fixtures/primitives_values.csv`. Every array reads high by its met4 and plate capacitance, which
+is a larger share of small units. The MIM model has no temperature term, so the rows run at 27 C only.
+
+The formula was compared with the kit itself. `tests/test_mimcap.py` runs one ngspice AC analysis of single
+10 by 10 um and 30 by 5 um units in each of the kit's library sections tt, hh and ll, and holds the formula within
+0.1 % of each, while the same test shows that dw of the wrong sign or twice its value misses by more than 1 %.
+
+## tg5 on-resistance
+
+The testbench `xschem/tg5_tb.sch` holds en of `tg5_large` at VDD, drives a and b 10 mV apart about a common input
+swept from 0 to 3.3 V in 50 mV steps, and prints the largest on-resistance as `ron_max_ohm`, the input where it
+occurs as `ron_max_vin_v`, and the on-resistance at 1.65 V as `ron_mid_ohm`. Both rows are stretch rows of the
+project's own. The 500 ohm limit is the test mux's ron row, which the gate is sized for.
+
+| row | limit | result | where |
+|---|---|---|---|
+| tg5_ron (stretch) | at most 500 ohm | 396.5 ohm at the worst, 257.4 ohm at the least | ss, 125 C, input 2.2 V; ff, -40 C |
+| tg5_ron_mid (stretch) | none | 133.4 ohm at tt and 27 C, 94.7 to 187.2 ohm over the corners | |
+
+The figures are from the same run as the MIM rows and are kept in the same fixture. The peak stands at 2.0 to
+2.35 V, where the NMOS has lost most of its overdrive to the body effect and the PMOS has not yet gained it. A
+schematic sweep at ss and 125 C gave 450 ohm at 36 um and 508 ohm at 32 um of each device, so 41 um leaves about
+20 % of margin.
+
+`coqlay.study.tg5` gives the hand figure at mid-rail. One ngspice operating point of a single 10.25 um finger of
+each device, with its source at 1.65 V, its gate and body at their rails and its drain at the far rail, gives Vt
+with the body effect (1.136 V for n5 and 1.292 V for p5 at tt and 27 C) and beta = 2 Id / (Vgs - Vt)^2. The
+square law then gives each finger the triode conductance beta (Vgs - Vt), and four fingers of each device in
+parallel give 104.4 ohm, 22 % under the 133.4 ohm of the extracted netlist. A square law fitted in saturation
+overstates the triode conductance of a short channel, and the hand figure also reads 16 % under at ff and -40 C
+(79.2 against 94.7 ohm) and 23 % under at ss and 125 C (144.6 against 187.2 ohm). `tests/test_tg5_hand.py` holds the two within 30 %, which excludes half and twice the hand figure.
+
 ## Planted faults
 
 | fault | what the patch does | caught by |
@@ -303,6 +426,8 @@ pair (4 um by 0.5 um, 8 fingers). The 99 % chi-square intervals of the sigma of 
 | ring_missing | `mirror_n5_1x4_ring` is drawn as the bare mirror, its netlist unchanged, so lvs still passes | `make rings` |
 | pair_centroid | both rows of every pair are drawn AABB | `tests/test_diffpair.py`, which measures the centroids |
 | ring_untied | the met1 strap between each ring and its body rail is left out | `make rings` |
+| mimcap_full_met4 | met4 covers the whole top plate of every unit instead of a strip over its contact | spec:mimcap_formula_10_2x2 |
 
 For mirror_short_finger the hand figure is -1/8 = -12.5 %, and the fault's run of mirror_ratio printed -12.5 % at
-all 15 corner points.
+all 15 corner points. For mimcap_full_met4 the row read +4.7 to +6.1 % at the five corners in the faults run of
+2026-12-20.

@@ -16,3 +16,7 @@ fails CI.
 | rings check on large blocks | each failing gate is tested against every tap polygon, and every cell's conductors are traced into nets. The 51 gallery cells take about 3 s in all (make rings on 2026-12-20, with mirror_n5_lu2 at 9400 um2 the largest), and a whole regulator may take much longer. | `coqlay/checks/rings.py` |
 | lone guardring cell | a ring with nothing inside holds no device, and signoff's lvs refuses a schematic with no device, so `guardring()` alone is not in the gallery. The ring is signed off inside the 16 ringed cells and the two deep n-well cells. | `coqlay/prims/guardring.py` |
 | nested rings | where two rings enclose a gate, one tied ring is enough, so a floating inner ring passes beside a tied outer one. | `coqlay/checks/rings.py` |
+| MIM top plate resistance | each unit is contacted by one via3 strip across its middle, so current in a 30 um top plate spreads up to 15 um through the plate. The kit's continuous model of cap_mim_m3_1 has no series resistance and Magic extracts none for the plate, so no run shows what the strip costs at the regulator's frequencies. | `coqlay/prims/mimcap.py` |
+| met4 over the bottom plate | Magic counts met4-to-met3 overlap capacitance through the top plate, which shields it in silicon, so every extracted array reads high by its met4 area over the plates: 1.3 to 1.8 % at 10 um units, 0.17 pF on midrail_decap. The decap row is then pessimistic at cap-high and the step optimistic at cap-low by that much. | `coqlay/prims/mimcap.py` |
+| MIM mismatch | the kit gives each unit a relative sigma of 0.47 % over the square root of its area in um2, but no mismatch row runs on the arrays, so the dummy ring of `mimcap_10_4x4_dummy` is not shown to help. | `signoff/primitives.toml` |
+| tg5 inverter size | the local inverter takes the switch's finger width (10.25 um in tg5_large), far more than the PMOS gates need, which loads en. mos_row draws one W a row. | `coqlay/prims/tg5.py` |
