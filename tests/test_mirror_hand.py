@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from coqlay.measure.opgm import MeasureError, gm_over_id, read_gm_over_id
+from coqlay.measure.opgm import MeasureError, gm_over_id
 from coqlay.prims import gallery
 from coqlay.study.mirror import ratio_sigma_pct, read_values, short_output_error_pct, sigma_interval
 
@@ -111,15 +111,6 @@ def test_read_values_garbled(tmp_path):
         read_values(headless, "mirror_ratio_mc")
     with pytest.raises(ValueError):
         read_values(VALUES, "no_such_row")
-
-
-def test_gm_read_refuses_missing_and_garbled(tmp_path):
-    with pytest.raises(MeasureError):
-        read_gm_over_id(tmp_path / "none.raw", "sky130_fd_pr__nfet_g5v0d10v5")
-    garbled = tmp_path / "garbled.raw"
-    garbled.write_text("Title: nothing\nthis is no raw file\n")
-    with pytest.raises(MeasureError):
-        read_gm_over_id(garbled, "sky130_fd_pr__nfet_g5v0d10v5")
 
 
 def test_gm_run_fails_without_kit(monkeypatch):

@@ -12,20 +12,10 @@ from coqlay.prims.diffpair import diffpair
 from coqlay.prims.guardring import ringed
 from coqlay.prims.mirror import mirror, order
 from coqlay.prims.mos_row import DUMMY, Finger, draw, islands, mos_row, orient, pitch_of
+from helpers import device_lines, refused, subckt_ports
 
 RATIOS = [(1, 4), (1, 8), (2, 3), (3, 5), (1, 1)]
 MIRROR_NETS = {"A": ("in", "in", "vss"), "B": ("out", "in", "vss")}
-
-
-def subckt_ports(spice):
-    for line in spice.splitlines():
-        if line.startswith(".subckt "):
-            return line.split()[2:]
-    raise AssertionError("no .subckt line")
-
-
-def device_lines(spice):
-    return [line.split() for line in spice.splitlines() if line.startswith("X")]
 
 
 def centroid_offset(centres):
@@ -35,14 +25,6 @@ def centroid_offset(centres):
 
 def centred(centres, l):
     return centroid_offset(centres) <= pitch_of(l) / 2
-
-
-def refused(tmp_path, monkeypatch, make):
-    monkeypatch.chdir(tmp_path)
-    with pytest.raises(KitError) as caught:
-        make().write(tmp_path / "out")
-    assert not list(tmp_path.iterdir())
-    return caught.value
 
 
 # gallery views

@@ -4,15 +4,9 @@ from coqlay.kit import FLAVOURS, RULES, VIA2, KitError
 from coqlay.prims.guardring import TYPES, WIDTH, frame
 from coqlay.prims.mos_row import TRACK_PITCH
 from coqlay.prims.tg5 import REACH, tg5
+from helpers import refused, subckt_ports
 
 NMOS, PMOS = FLAVOURS["n5"], FLAVOURS["p5"]
-
-
-def subckt_ports(spice):
-    for line in spice.splitlines():
-        if line.startswith(".subckt "):
-            return line.split()[2:]
-    raise AssertionError("no .subckt line")
 
 
 def devices_of(cell):
@@ -26,14 +20,6 @@ def inside(inner, outer):
 
 def shapes(cell, layer):
     return [rect for name, rect in cell.shapes if name == layer]
-
-
-def refused(tmp_path, monkeypatch, make):
-    monkeypatch.chdir(tmp_path)
-    with pytest.raises(KitError) as caught:
-        make().write(tmp_path / "out")
-    assert not list(tmp_path.iterdir())
-    return caught.value
 
 
 # devices and nets

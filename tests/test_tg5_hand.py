@@ -5,7 +5,7 @@ import pytest
 from coqlay.kit import KitError
 from coqlay.measure.opgm import MeasureError
 from coqlay.prims.tg5 import tg5
-from coqlay.study.tg5 import (gate_ron, mid_rail_ron, on_resistance, read_point, read_value, square_law_point,
+from coqlay.study.tg5 import (gate_ron, mid_rail_ron, on_resistance, read_value, square_law_point,
                               triode_conductance)
 
 HERE = Path(__file__).parent
@@ -104,15 +104,6 @@ def test_mid_rail_refuses(args):
 def test_gate_ron_refuses(fingers, points):
     with pytest.raises(ValueError):
         gate_ron(fingers, 1.65, points)
-
-
-def test_point_read_refuses_missing_and_garbled(tmp_path):
-    with pytest.raises(MeasureError):
-        read_point(tmp_path / "none.raw", "sky130_fd_pr__nfet_g5v0d10v5")
-    garbled = tmp_path / "garbled.raw"
-    garbled.write_text("Title: nothing\nthis is no raw file\n")
-    with pytest.raises(MeasureError):
-        read_point(garbled, "sky130_fd_pr__nfet_g5v0d10v5")
 
 
 def test_point_run_fails_without_kit(monkeypatch):

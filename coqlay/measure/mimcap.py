@@ -2,10 +2,10 @@
 
 import os
 import re
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
+
+from .ngspice import kit_library, run
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -126,31 +126,17 @@ ac lin 1 1e6 1e6
 
 def simulate_ff(units, section, timeout=60):
     """The capacitance in fF of each (w, l) unit from one ngspice AC run on the kit's library section."""
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise FormulaError("PDK_ROOT is not set")
-    lib = Path(pdk) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not lib.exists():
-        raise FormulaError(f"no model library at {lib}")
     lines, measures = [], []
     for k, (w, l) in enumerate(units):
         lines += [f"x{k} top{k} 0 {MODEL} w={w} l={l}", f"V{k} top{k} 0 dc 0 ac 1"]
         measures += [f"let c{k} = -imag(i(v{k})) / (2 * pi * 1e6) * 1e15", f"echo c{k}_ff = $&c{k}"]
-    with tempfile.TemporaryDirectory() as folder:
-        deck = Path(folder) / "units.sp"
-        deck.write_text(DECK.format(model=MODEL, lib=lib, section=section, units="\n".join(lines),
-                                    measures="\n".join(measures)))
-        try:
-            run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
-                                 timeout=timeout, env=dict(os.environ, OMP_NUM_THREADS="1"))
-        except FileNotFoundError:
-            raise FormulaError("ngspice is not on PATH") from None
-        except subprocess.TimeoutExpired:
-            raise FormulaError(f"ngspice ran past {timeout} s") from None
-    values = figures(run.stdout)
+    deck = DECK.format(model=MODEL, lib=kit_library(), section=section, units="\n".join(lines),
+                       measures="\n".join(measures))
+    values = figures(run(deck, timeout=timeout))
     names = [f"c{k}_ff" for k in range(len(units))]
-    if run.returncode != 0 or any(name not in values for name in names):
-        raise FormulaError(f"ngspice failed: {run.stdout[-400:]}{run.stderr[-400:]}")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise FormulaError(f"ngspice printed no {', '.join(missing)}")
     return [values[name] for name in names]
 
 

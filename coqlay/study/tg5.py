@@ -2,14 +2,9 @@
 
 import csv
 import math
-import os
-import subprocess
-import tempfile
 
-from spicelib import RawRead
-
-from ..kit import MODELS, flavour as get_flavour
-from ..measure.opgm import MeasureError
+from ..kit import flavour as get_flavour
+from ..measure.ngspice import MeasureError, kit_library, run, traces
 
 DECK = """* square-law point of one {model} finger
 .lib {lib} {corner}
@@ -38,29 +33,9 @@ def square_law_point(flavour, w, l, vdd=3.3, source=None, corner="tt", temp=27, 
         drain, gate, body = vdd, vdd, 0
     else:
         drain, gate, body = 0, 0, vdd
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise MeasureError("PDK_ROOT is not set")
-    lib = os.path.join(pdk, "sky130A", MODELS)
-    if not os.path.exists(lib):
-        raise MeasureError(f"no model library at {lib}")
-
-    with tempfile.TemporaryDirectory() as folder:
-        deck = os.path.join(folder, "point.sp")
-        raw = os.path.join(folder, "point.raw")
-        with open(deck, "w") as out:
-            out.write(DECK.format(model=fl.model, lib=lib, corner=corner, temp=temp, w=w, l=l, drain=drain,
-                                  gate=gate, source=source, body=body))
-        try:
-            run = subprocess.run(["ngspice", "-b", "-r", raw, deck], cwd=folder, capture_output=True,
-                                 text=True, timeout=timeout, env=dict(os.environ, OMP_NUM_THREADS="1"))
-        except FileNotFoundError:
-            raise MeasureError("ngspice is not on PATH") from None
-        except subprocess.TimeoutExpired:
-            raise MeasureError(f"ngspice ran past {timeout} s") from None
-        if run.returncode != 0 or not os.path.exists(raw):
-            raise MeasureError(f"ngspice failed: {run.stdout[-400:]}{run.stderr[-400:]}")
-        vt, current = read_point(raw, fl.model)
+    deck = DECK.format(model=fl.model, lib=kit_library(), corner=corner, temp=temp, w=w, l=l, drain=drain,
+                       gate=gate, source=source, body=body)
+    vt, current = run(deck, lambda raw: read_point(raw, fl.model), timeout)
 
     overdrive = abs(gate - source) - vt
     if overdrive <= 0:
@@ -70,18 +45,7 @@ def square_law_point(flavour, w, l, vdd=3.3, source=None, corner="tt", temp=27, 
 
 def read_point(raw, model):
     """|Vt| and |Id| of x1 from an operating point raw file."""
-    if not os.path.exists(raw):
-        raise MeasureError(f"no raw file at {raw}")
-    try:
-        data = RawRead(str(raw), verbose=False)
-    except Exception as error:
-        raise MeasureError(f"{raw} can't be read: {error}") from None
-    names = {name.lower(): name for name in data.get_trace_names()}
-    try:
-        vt = data.get_trace(names[f"v(@m.x1.m{model}[vth])"]).get_wave(0)
-        current = data.get_trace(names[f"i(@m.x1.m{model}[id])"]).get_wave(0)
-    except KeyError as missing:
-        raise MeasureError(f"{raw} holds no {missing}") from None
+    vt, current = traces(raw, [f"v(@m.x1.m{model}[vth])", f"i(@m.x1.m{model}[id])"])
     if not len(vt) or not len(current):
         raise MeasureError(f"{raw} holds no operating point")
     vt, current = abs(float(vt[0])), abs(float(current[0]))
