@@ -21,17 +21,19 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # each cell's Tcl saves NAME.mag and writes NAME.gds for the rings check
+define magic_all
+	cd $(1) && xargs -a $(2) -P $(JOBS) -I CELL sh -c \
+	  'magic -dnull -noconsole -rcfile $(MAGICRC) CELL.tcl > CELL.magic.log 2>&1 && test -s CELL.mag && test -s CELL.gds \
+	    || { echo "magic failed on CELL, see $(1)/CELL.magic.log"; exit 255; }'
+endef
+
 prims:
 	$(GENERATE) -m coqlay.prims.gallery build/prims
-	cd build/prims && xargs -a gallery.list -P $(JOBS) -I CELL sh -c \
-	  'magic -dnull -noconsole -rcfile $(MAGICRC) CELL.tcl > CELL.magic.log 2>&1 && test -s CELL.mag && test -s CELL.gds \
-	    || { echo "magic failed on CELL, see build/prims/CELL.magic.log"; exit 255; }'
+	$(call magic_all,build/prims,gallery.list)
 
 blocks:
 	$(GENERATE) -m coqlay.blocks.midrail_decap build/blocks
-	cd build/blocks && xargs -a blocks.list -P $(JOBS) -I CELL sh -c \
-	  'magic -dnull -noconsole -rcfile $(MAGICRC) CELL.tcl > CELL.magic.log 2>&1 && test -s CELL.mag && test -s CELL.gds \
-	    || { echo "magic failed on CELL, see build/blocks/CELL.magic.log"; exit 255; }'
+	$(call magic_all,build/blocks,blocks.list)
 
 # the bare cells of the gallery have no ring by design, and the check must find each of them lacking
 rings: $(VENV)/ready

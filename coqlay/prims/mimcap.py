@@ -45,9 +45,9 @@ def paint_array(cell, w, l, rows, columns, dummies=False, x=0, y=0):
             x0, y0 = x + RIM + j * (w + GAP), y + RIM + i * (l + GAP)
             top = Rect(x0, y0, x0 + w, y0 + l)
             cell.paint("mimcap", top)
-            height = min(CONTACT, l - 2 * MIM_CONTACT_INSET)
-            contact = Rect(x0 + MIM_CONTACT_INSET, y0 + half(l - height), x0 + w - MIM_CONTACT_INSET,
-                           y0 + half(l - height) + height)
+            tall = min(CONTACT, l - 2 * MIM_CONTACT_INSET)
+            contact = Rect(x0 + MIM_CONTACT_INSET, y0 + half(l - tall), x0 + w - MIM_CONTACT_INSET,
+                           y0 + half(l - tall) + tall)
             cell.paint("mimcc", contact)
             strip = Rect(x0, contact.y0 - MET4_OVER, x0 + w, contact.y1 + MET4_OVER)
             cell.paint("metal4", strip)

@@ -18,5 +18,5 @@ fails CI.
 | nested rings | where two rings enclose a gate, one tied ring is enough, so a floating inner ring passes beside a tied outer one. | `coqlay/checks/rings.py` |
 | MIM top plate resistance | each unit is contacted by one via3 strip across its middle, so current in a 30 um top plate spreads up to 15 um through the plate. The kit's continuous model of cap_mim_m3_1 has no series resistance and Magic extracts none for the plate, so no run shows what the strip costs at the regulator's frequencies. | `coqlay/prims/mimcap.py` |
 | met4 over the bottom plate | Magic counts met4-to-met3 overlap capacitance through the top plate, which shields it in silicon, so every extracted array reads high by its met4 area over the plates: 1.3 to 1.8 % at 10 um units, 0.17 pF on midrail_decap. The decap row is then pessimistic at cap-high and the step optimistic at cap-low by that much. | `coqlay/prims/mimcap.py` |
-| MIM mismatch | the kit gives each unit a relative sigma of 0.47 % over the square root of its area in um2, but no mismatch row runs on the arrays, so the dummy ring of `mimcap_10_4x4_dummy` is not shown to help. | `signoff/primitives.toml` |
+| MIM dummy ring | the kit models each unit alone, with no edge or neighbour term and a random mismatch of 0.47 % over the square root of its area in um2, so no simulation can show what the dummy ring of `mimcap_10_4x4_dummy` buys, and no mismatch row runs on the arrays. | `coqlay/prims/mimcap.py` |
 | tg5 inverter size | the local inverter takes the switch's finger width (10.25 um in tg5_large), far more than the PMOS gates need, which loads en. mos_row draws one W a row. | `coqlay/prims/tg5.py` |
