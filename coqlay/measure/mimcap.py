@@ -5,9 +5,9 @@ import re
 import sys
 from pathlib import Path
 
+from ..kit import MIM_MODEL as MODEL
 from .ngspice import kit_library, run
 
-MODEL = "sky130_fd_pr__cap_mim_m3_1"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PARAMETER = re.compile(rf"^\.param\s+(sw_cap_mim_ca|sw_cap_mim_dw)\s*=\s*\{{\s*({NUMBER})\s*\+\s*corner_factor\s*\*\s*"
                        rf"({NUMBER})\s*\}}", re.MULTILINE)
