@@ -7,8 +7,10 @@ CONFIGS = $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS := $(shell nproc)
 BENCHES = mirror pair_n5 pair_p18 mimcap decap tg5
+TESTS = tests
+LAYOUT_SOURCES := Makefile $(wildcard coqlay/*.py coqlay/prims/*.py)
 
-.PHONY: prims blocks rings netlists fresh-netlists signoff judge test clean
+.PHONY: prims blocks rings netlists fresh-netlists signoff judge pytest test clean
 
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must hold sky130A)
@@ -27,18 +29,23 @@ define magic_all
 	    || { echo "magic failed on CELL, see $(1)/CELL.magic.log"; exit 255; }'
 endef
 
-prims:
+# a stamp a folder, written after the last cell, so a target that needs the layouts draws them only when a source
+# is newer; a planted fault's patch is newer than the copied stamp, so its copy draws them again
+prims: build/prims/built
+blocks: build/blocks/built
+
+build/prims/built: $(LAYOUT_SOURCES)
 	$(GENERATE) -m coqlay.prims.gallery build/prims
 	$(call magic_all,build/prims,gallery.list)
+	touch $@
 
-blocks:
+build/blocks/built: $(LAYOUT_SOURCES) $(wildcard coqlay/blocks/*.py)
 	$(GENERATE) -m coqlay.blocks.midrail_decap build/blocks
 	$(call magic_all,build/blocks,blocks.list)
+	touch $@
 
 # the bare cells of the gallery have no ring by design, and the check must find each of them lacking
-rings: $(VENV)/ready
-	test -s build/prims/gallery.list || { echo "no build/prims/gallery.list: run make prims first"; exit 1; }
-	test -s build/blocks/blocks.list || { echo "no build/blocks/blocks.list: run make blocks first"; exit 1; }
+rings: $(VENV)/ready prims blocks
 	$(PYTHON) -m coqlay.checks.rings --bare build/prims/gallery.bare \
 	  $$(sed 's|.*|build/prims/&.gds|' build/prims/gallery.list) $$(sed 's|.*|build/blocks/&.gds|' build/blocks/blocks.list)
 
@@ -67,11 +74,11 @@ judge:
 signoff: prims blocks fresh-netlists
 	$(MAKE) judge
 
-test: $(VENV)/ready
-	$(PYTHON) -m pytest -q tests
-	$(MAKE) prims blocks fresh-netlists
-	$(MAKE) rings
-	$(MAKE) judge
+pytest: $(VENV)/ready
+	$(PYTHON) -m pytest -q $(TESTS)
+
+# signs off nothing: CI runs make signoff first, and this checks what it built
+test: pytest rings
 	@echo "signoff/pending:"; cat signoff/pending
 
 clean:

@@ -10,9 +10,11 @@ Magic Tcl, SPICE netlists and pin lists.
 Two commands do all the set-up on a fresh machine that has the tools below:
 
     make signoff    # builds every layout and netlist from source and runs signoff on every configuration
-    make test       # pytest, the layouts, the rings check, signoff, then prints signoff/pending
+    make test       # pytest and the rings check on the built layouts, then prints signoff/pending
 
-`.ci/run` creates the virtual environment from `requirements.txt` and calls `make test`.
+`make test` draws the layouts first where none are built or a source is newer, and signs off nothing. Both commands
+create the virtual environment from `requirements.txt` where they need it, and so does a planted fault's copy
+whose command needs it. `.ci/run` calls `make signoff` on its clean checkout, then `make test`.
 
 ## Tools
 
