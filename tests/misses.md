@@ -20,3 +20,4 @@ fails CI.
 | met4 over the bottom plate | Magic counts met4-to-met3 overlap capacitance through the top plate, which shields it in silicon, so every extracted array reads high by its met4 area over the plates: 1.3 to 1.8 % at 10 um units, 0.17 pF on midrail_decap. The decap row is then pessimistic at cap-high and the step optimistic at cap-low by that much. | `coqlay/prims/mimcap.py` |
 | MIM dummy ring | the kit models each unit alone, with no edge or neighbour term and a random mismatch of 0.47 % over the square root of its area in um2, so no simulation can show what the dummy ring of `mimcap_10_4x4_dummy` buys, and no mismatch row runs on the arrays. | `coqlay/prims/mimcap.py` |
 | tg5 inverter size | the local inverter takes the switch's finger width (10.25 um in tg5_large), far more than the PMOS gates need, which loads en. mos_row draws one W a row. | `coqlay/prims/tg5.py` |
+| layout stamps | `build/prims/built` and `build/blocks/built` are newer than the Makefile and the Python files under `coqlay/`, `coqlay/prims/` and `coqlay/blocks/`, and make draws nothing while they are. A layout that came to read any other file would not be drawn again when that file changes, and a planted fault whose patch touches only such a file would not be drawn by `make prims` in its copy. signoff then reports the fault as not caught, so it fails loudly. Today every layout is drawn from those files alone. | `Makefile` |
