@@ -29,11 +29,11 @@ as ca (w + dw)(l + dw), with ca and dw from the corner.
 The decap row is the locked row of midrail_reg. It counts the explicit decap and each follower's hold capacitor in
 series with the follower's gate capacitance. No follower is drawn yet, so the decap bench measures the explicit part
 alone: AC at 1 MHz into vint, VDD and GND at AC ground, on the extracted netlist, at the five corners and -40, 27
-and 125 C. The hold capacitance, about 13 pF in the plan, comes with the regulator core and will shrink this cell. The MIM model has no temperature term, so the three
-temperatures read alike. The figures are from `signoff run signoff/midrail_reg.toml` on the tree of commit 0db71c0
-on 2026-12-20 and are kept in `tests/fixtures/midrail_reg_values.csv`. The extracted netlist adds 0.16 to 0.17 pF of
-plate and wiring capacitance at each corner, and `tests/test_mimcap.py` holds every value between the formula and
-1 % over it.
+and 125 C. The hold capacitance, about 13 pF in the plan, comes with the regulator core, and the explicit decap will
+then shrink to fit the 40 pF. The MIM model has no temperature term, so the three temperatures read alike. The
+figures are from `signoff run signoff/midrail_reg.toml` on the tree of commit 0db71c0 on 2026-12-20 and are kept in
+`tests/fixtures/midrail_reg_values.csv`. The extracted netlist adds 0.16 to 0.17 pF of plate and wiring capacitance
+at each corner, and `tests/test_mimcap.py` holds every value between the formula and 1 % over it.
 
 The step of the regulator is judged at cap-low (29.1 pF) and its phase margin at cap-high (36.9 pF). No MOS
 capacitance is drawn under the MIM yet.
