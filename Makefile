@@ -6,7 +6,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS := $(shell nproc)
-BENCHES = mirror pair_n5 pair_p18 mimcap decap tg5
+BENCHES = mirror pair_n5 pair_p18 pair_p18lvt mimcap decap tg5
 TESTS = tests
 LAYOUT_SOURCES := Makefile $(wildcard coqlay/*.py coqlay/prims/*.py)
 

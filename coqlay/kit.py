@@ -83,6 +83,13 @@ RULES = {
     "capm.8": 140,         # top plate to a via2 cut
     # Magic's deck (capm.11) asks 1.34 um from a top plate to met3 of another bottom plate, the KLayout deck 0.5 um
     "capm.11": 1340,
+    # threshold implants, which Magic paints 180 nm around each lvt or hvt gate; its deck checks them gate to gate
+    "lvtn.1a": 380,        # LVTN width
+    "lvtn.2": 380,         # LVTN spacing
+    "lvtn.3a": 360,        # lvt gate to a gate of another threshold
+    "lvtn.3b": 415,        # the same, across source and drain
+    "lvtn.9": 740,         # lvt gate to hvt gate
+    "hvtp.4": 360,         # hvt gate to a gate of another threshold
     "nwell.1": 840,
     "nwell.2a": 1270,
     # Magic grows each tap contact in steps to 14.915 um, 17 x 0.84 + 0.635 for p+ and 11 x 1.27 + 0.945 for
@@ -110,6 +117,7 @@ class Flavour:
     model: str
     polarity: str          # "n" or "p"
     thick: bool            # thick gate oxide (g5v0d10v5 and the native device)
+    vt: str                # threshold implant of a thin-oxide device: "", "lvt" or "hvt"
     fet: str               # Magic transistor type
     diff: str              # Magic diffusion and contact types
     diffc: str
@@ -138,24 +146,43 @@ class Flavour:
         return RULES["diff/tap.17"] if self.thick else RULES["diff/tap.8"]
 
 
-# L and W ranges are those of the model bins in the kit's continuous models
+# L and W minima are the first model bins in the kit's continuous models. Their last L bin ends at 20.2 um to
+# take 20 um devices, and their W bins reach 1010 um (101 um for nfet_03v3_nvt); a finger is drawn up to 100 um.
 FLAVOURS = {
-    "n5": Flavour("n5", "sky130_fd_pr__nfet_g5v0d10v5", "n", True, "mvnfet", "mvndiff", "mvndc",
+    "n5": Flavour("n5", "sky130_fd_pr__nfet_g5v0d10v5", "n", True, "", "mvnfet", "mvndiff", "mvndc",
                   "mvpsubdiff", "mvpsc", 500, 20000, 420, 100000),
-    "p5": Flavour("p5", "sky130_fd_pr__pfet_g5v0d10v5", "p", True, "mvpfet", "mvpdiff", "mvpdc",
+    "p5": Flavour("p5", "sky130_fd_pr__pfet_g5v0d10v5", "p", True, "", "mvpfet", "mvpdiff", "mvpdc",
                   "mvnsubdiff", "mvnsc", 500, 20000, 420, 100000),
-    "nnat": Flavour("nnat", "sky130_fd_pr__nfet_03v3_nvt", "n", True, "nnfet", "mvndiff", "mvndc",
+    "nnat": Flavour("nnat", "sky130_fd_pr__nfet_03v3_nvt", "n", True, "", "nnfet", "mvndiff", "mvndc",
                     "mvpsubdiff", "mvpsc", 500, 900, 420, 100000),
-    "n18": Flavour("n18", "sky130_fd_pr__nfet_01v8", "n", False, "nfet", "ndiff", "ndc",
+    "n18": Flavour("n18", "sky130_fd_pr__nfet_01v8", "n", False, "", "nfet", "ndiff", "ndc",
                    "psubdiff", "psc", 150, 20000, 420, 100000),
-    "p18": Flavour("p18", "sky130_fd_pr__pfet_01v8", "p", False, "pfet", "pdiff", "pdc",
+    "p18": Flavour("p18", "sky130_fd_pr__pfet_01v8", "p", False, "", "pfet", "pdiff", "pdc",
                    "nsubdiff", "nsc", 150, 20000, 420, 100000),
+    "n18lvt": Flavour("n18lvt", "sky130_fd_pr__nfet_01v8_lvt", "n", False, "lvt", "nfetlvt", "ndiff", "ndc",
+                      "psubdiff", "psc", 150, 20000, 420, 100000),
+    "p18lvt": Flavour("p18lvt", "sky130_fd_pr__pfet_01v8_lvt", "p", False, "lvt", "pfetlvt", "pdiff", "pdc",
+                      "nsubdiff", "nsc", 350, 20000, 420, 100000),
+    "p18hvt": Flavour("p18hvt", "sky130_fd_pr__pfet_01v8_hvt", "p", False, "hvt", "pfethvt", "pdiff", "pdc",
+                      "nsubdiff", "nsc", 150, 20000, 420, 100000),
 }
 
 
 # threshold matching constants in V um, sw_mm_vth0_* of the kit's models_global.spice; the models apply
-# them to delvto as A / sqrt(w l mult), with w and l in um
-AVT = {"n5": 8.2e-3, "p5": 12.0e-3, "nnat": 6.0e-3, "n18": 3.356e-3, "p18": 5.856e-3}
+# them to delvto as A / sqrt(w l mult), with w and l in um. nfet_03v3_nvt takes nfet_01v8_nat's 6.0 mV um
+# and scales its threshold shift by 1.37 in delvto, so its figure is 8.22 mV um.
+AVT = {"n5": 8.2e-3, "p5": 12.0e-3, "nnat": 1.37 * 6.0e-3, "n18": 3.356e-3, "p18": 5.856e-3,
+       "n18lvt": 5.456e-3, "p18lvt": 10.89e-3, "p18hvt": 5.5e-3}
+
+
+def vt_clearance(a, b):
+    """Least spacing in nm between gates of flavours a and b across source and drain, 0 where no rule applies."""
+    vts = {fl.vt for fl in (flavour(a), flavour(b))}
+    if len(vts) == 1:
+        return 0
+    if vts == {"lvt", "hvt"}:
+        return RULES["lvtn.9"]
+    return RULES["lvtn.3b"] if "lvt" in vts else RULES["hvtp.4"]
 
 MODELS = "libs.tech/combined/sky130.lib.spice"
 
@@ -199,6 +226,8 @@ GDS_LAYERS = {
     "via3": (70, 44),
     "met4": (71, 20),
     "capm": (89, 44),
+    "lvtn": (125, 44),
+    "hvtp": (78, 44),
 }
 
 # text and pin label layers Magic writes for each routing layer

@@ -13,7 +13,8 @@ HERE = Path(__file__).parent
 VALUES = HERE / "fixtures" / "primitives_values.csv"
 
 # the characterised gallery pairs: cell, W and L in um, fingers a device
-PAIRS = {"n5": ("pair_n5_large_ring", 4, 1, 8), "p18": ("pair_p18_large_ring", 4, 0.5, 8)}
+PAIRS = {"n5": ("pair_n5_large_ring", 4, 1, 8), "p18": ("pair_p18_large_ring", 4, 0.5, 8),
+         "p18lvt": ("pair_p18lvt_large_ring", 4, 1, 12)}
 
 
 @pytest.fixture(scope="module")
@@ -74,6 +75,8 @@ def test_offset_formula():
     assert offset_sigma_mv("n5", 4, 1, 8) == pytest.approx(2.05, rel=1e-9)
     # sqrt(2) 5.856 mV um over sqrt(4 um x 0.5 um x 8) is 5.856 sqrt(2) / 4 = 2.0704 mV
     assert offset_sigma_mv("p18", 4, 0.5, 8) == pytest.approx(2.0704, abs=1e-4)
+    # sqrt(2) 10.89 mV um over sqrt(4 um x 1 um x 12) is 2.2229 mV
+    assert offset_sigma_mv("p18lvt", 4, 1, 12) == pytest.approx(2.2229, abs=1e-4)
 
 
 def test_offset_orders():

@@ -48,9 +48,9 @@ def test_gallery_views_agree(cell):
     models = {fl.model for fl in FLAVOURS.values()} | {MIM_MODEL}
     used = {next(token for token in tokens[1:] if token.startswith("sky130_fd_pr__")) for tokens in devices}
     assert used <= models
-    flavour = cell.name.split("_")[1]
-    if flavour in FLAVOURS:
-        assert used == {FLAVOURS[flavour].model}
+    named = [part for part in cell.name.split("_")[1:] if part in FLAVOURS]
+    if named:
+        assert used == {FLAVOURS[flavour].model for flavour in named}
     if cell.name.startswith("mimcap_"):
         assert used == {MIM_MODEL}
 

@@ -55,7 +55,8 @@ def run(argv, capsys):
 
 # verdicts from the case files
 @pytest.mark.parametrize("case", ["nmos_ring", "nmos_closed", "pmos_ring", "dnwell_ring", "nmos_tied", "nmos_stack",
-                                  "nested_inner_tied", "nested_outer_tied"])
+                                  "nested_inner_tied", "nested_outer_tied", "nmos_lvt_ring", "pmos_lvt_ring",
+                                  "pmos_hvt_ring"])
 def test_ringed_cases_pass(case, tmp_path):
     assert judge(draw(case, tmp_path)) == ("PASS", [])
 
@@ -71,6 +72,10 @@ def test_ringed_cases_pass(case, tmp_path):
     ("dnwell_flooded", "deep n-well at 6.000, 6.000 um has no n-well ring over its edge"),
     ("two_ringed_first", "no closed p+ ring around the NMOS gate at 10.750, 0.500 um"),
     ("two_bare_first", "no closed p+ ring around the NMOS gate at 0.750, 0.500 um"),
+    ("nmos_lvt_bare", "no closed p+ ring around the NMOS lvt gate at 0.750, 0.500 um"),
+    ("pmos_lvt_bare", "no closed n-well ring in the n-well holding the PMOS lvt gate at 0.750, 0.500 um"),
+    ("pmos_hvt_bare", "no closed n-well ring in the n-well holding the PMOS hvt gate at 0.750, 0.500 um"),
+    ("native_bare", "no closed p+ ring around the NMOS native gate at 0.750, 0.500 um"),
 ])
 def test_missing_rings_fail(case, message, tmp_path):
     assert judge(draw(case, tmp_path)) == ("FAIL", [message])
@@ -147,6 +152,10 @@ def test_nothing_to_ring_passes_with_a_note(tmp_path, capsys):
     ("both_implants", "gate at 0.750, 0.500 um is under both psdm and nsdm"),
     ("p_outside_well", "p+ gate at 0.750, 0.500 um is outside every n-well"),
     ("n_inside_well", "n+ gate at 0.750, 0.500 um is inside an n-well"),
+    ("lvt_partial", "gate at 0.750, 0.500 um is partly under lvtn"),
+    ("lvt_and_hvt", "gate at 0.750, 0.500 um is under both lvtn and hvtp"),
+    ("nmos_hvt", "n+ gate at 0.750, 0.500 um is under hvtp"),
+    ("pmos_thick_lvt", "thick-oxide p+ gate at 0.750, 0.500 um is under lvtn"),
 ])
 def test_undecided_gates_are_errors(case, message, tmp_path, capsys):
     path = draw(case, tmp_path)

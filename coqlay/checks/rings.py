@@ -130,6 +130,33 @@ def tied(rings, taps):
     return any(not taps.overlapping(ring).is_empty() for ring in rings)
 
 
+def gate_type(gate, layers, p_plus):
+    """(name, None) such as ("PMOS lvt", None), or (None, message) where the threshold implant can't be told."""
+    under, touched = {}, {}
+    for implant in ("lvtn", "hvtp"):
+        under[implant] = within(gate, layers[implant])
+        touched[implant] = not (gate & layers[implant]).is_empty()
+        if touched[implant] and not under[implant]:
+            return None, f"gate at {{}} um is partly under {implant}"
+    if under["lvtn"] and under["hvtp"]:
+        return None, "gate at {} um is under both lvtn and hvtp"
+    if under["hvtp"] and not p_plus:
+        return None, "n+ gate at {} um is under hvtp"
+    thick = within(gate, layers["hvi"])
+    if under["lvtn"] and thick and p_plus:
+        return None, "thick-oxide p+ gate at {} um is under lvtn"
+    if under["hvtp"] and thick:
+        return None, "thick-oxide p+ gate at {} um is under hvtp"
+
+    # the native NMOS (nfet_03v3_nvt) is a thick-oxide gate under lvtn
+    polarity = "PMOS" if p_plus else "NMOS"
+    if under["lvtn"]:
+        return polarity + (" native" if thick else " lvt"), None
+    if under["hvtp"]:
+        return polarity + " hvt", None
+    return polarity, None
+
+
 def gate_problem(gate, layers, wells, tapped):
     """(kind, message) for a gate that fails or can't be judged, None for a ringed one."""
     p_plus = within(gate, layers["psdm"])
@@ -138,6 +165,9 @@ def gate_problem(gate, layers, wells, tapped):
         return "error", "gate at {} um is under both psdm and nsdm"
     if not (p_plus or n_plus):
         return "error", "gate at {} um is not wholly under psdm or nsdm"
+    name, unknown = gate_type(gate, layers, p_plus)
+    if unknown:
+        return "error", unknown
 
     well = next((well for well in wells if within(gate, well)), None)
     outside = (gate & layers["nwell"]).is_empty()
@@ -151,15 +181,15 @@ def gate_problem(gate, layers, wells, tapped):
     if p_plus:
         rings = enclosing(gate, layers["tap"] & layers["nsdm"] & well)
         if not rings:
-            return "fail", "no closed n-well ring in the n-well holding the PMOS gate at {} um"
+            return "fail", f"no closed n-well ring in the n-well holding the {name} gate at {{}} um"
         if not tied(rings, tapped["ntap"]):
-            return "fail", "n-well ring in the n-well holding the PMOS gate at {} um is tied to no labelled net"
+            return "fail", f"n-well ring in the n-well holding the {name} gate at {{}} um is tied to no labelled net"
     else:
         rings = enclosing(gate, (layers["tap"] & layers["psdm"]) - layers["nwell"])
         if not rings:
-            return "fail", "no closed p+ ring around the NMOS gate at {} um"
+            return "fail", f"no closed p+ ring around the {name} gate at {{}} um"
         if not tied(rings, tapped["ptap"]):
-            return "fail", "p+ ring around the NMOS gate at {} um is tied to no labelled net"
+            return "fail", f"p+ ring around the {name} gate at {{}} um is tied to no labelled net"
     return None
 
 

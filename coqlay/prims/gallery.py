@@ -2,6 +2,8 @@
 
 import sys
 
+from ..kit import FLAVOURS
+from .beside import beside
 from .diffpair import diffpair
 from .dnw import enclose, top_load
 from .guardring import ringed
@@ -33,6 +35,25 @@ def rows():
     ]
 
 
+VT_FLAVOURS = ("n18lvt", "p18lvt", "p18hvt")
+
+
+def vt_rows():
+    made = []
+    for flavour in VT_FLAVOURS:
+        l_min = FLAVOURS[flavour].l_min / 1000
+        made.append((flavour, mos_row(flavour, 0.42, l_min, "DAAD", name=f"row_{flavour}_small")))
+        made.append((flavour, mos_row(flavour, 2, 0.5, "DAABBAAD", name=f"row_{flavour}_large")))
+    return made
+
+
+def vt_neighbours():
+    """A p18lvt row beside a p18 row in one n-well, where the LVTN edge meets the standard gates."""
+    low = mos_row("p18lvt", 1, 0.5, "DAAD", nets={"A": ("dl", "gl", "sl")})
+    standard = mos_row("p18", 1, 0.5, "DBBD", nets={"B": ("ds", "gs", "ss")})
+    return beside([low, standard], "row_p18lvt_p18")
+
+
 def mirrors():
     return [
         ("n5", mirror("n5", 2, 4, (1, 4))),
@@ -42,16 +63,20 @@ def mirrors():
         ("p18", mirror("p18", 1, 0.5, (1, 4))),
         ("n18", mirror("n18", 0.425, 0.155, (1, 3))),
         ("n5", mirror("n5", 13.5, 19.345, (4, 6), dummies=2, name="mirror_n5_lu2")),
-    ]
+    ] + [(flavour, made) for flavour in VT_FLAVOURS
+         for made in (mirror(flavour, 0.42, FLAVOURS[flavour].l_min / 1000, (1, 3)), mirror(flavour, 2, 1, (1, 4)))]
 
 
 def pairs():
     sizes = {"n5": ((1, 0.5), (4, 1)), "p5": ((1, 0.5), (4, 1)), "nnat": ((1, 0.5), (4, 0.9)),
-             "n18": ((0.42, 0.15), (4, 0.5)), "p18": ((0.42, 0.15), (4, 0.5))}
+             "n18": ((0.42, 0.15), (4, 0.5)), "p18": ((0.42, 0.15), (4, 0.5)),
+             "n18lvt": ((0.42, 0.15), (4, 0.5)), "p18lvt": ((0.42, 0.35), (4, 1)), "p18hvt": ((0.42, 0.15), (4, 0.5))}
     made = []
     for flavour, (small, large) in sizes.items():
+        # the lvt PMOS matches worst, so its characterised pair takes three fingers a quadrant
+        units = 3 if flavour == "p18lvt" else 2
         made.append((flavour, diffpair(flavour, *small, units=1, name=f"pair_{flavour}_small")))
-        made.append((flavour, diffpair(flavour, *large, units=2, name=f"pair_{flavour}_large")))
+        made.append((flavour, diffpair(flavour, *large, units=units, name=f"pair_{flavour}_large")))
     return made
 
 
@@ -59,6 +84,7 @@ def enclosures():
     return [
         top_load(),
         enclose(mirror("n18", 1, 0.5, (1, 2)), "vint", "vdd", "dnw_n18_1x2", nets={"vss": "vint"}),
+        enclose(mirror("n18lvt", 1, 0.5, (1, 2)), "vint", "vdd", "dnw_n18lvt_1x2", nets={"vss": "vint"}),
     ]
 
 
@@ -76,9 +102,10 @@ def gates():
 
 def gallery():
     """Every cell, and the names of the bare ones, which are drawn without a ring for use inside one."""
-    parts = mirrors() + pairs()
-    drawn = rows() + [cell for _, cell in parts]
-    rung = [ringed(cell, flavour) for flavour, cell in parts if not cell.ring]
+    parts = [(flavour, cell, None) for flavour, cell in mirrors() + pairs()]
+    parts += [(flavour, cell, "b") for flavour, cell in vt_rows()] + [("p18lvt", vt_neighbours(), "b")]
+    drawn = rows() + [cell for _, cell, _ in parts]
+    rung = [ringed(cell, flavour, body) for flavour, cell, body in parts if not cell.ring]
     return drawn + rung + enclosures() + capacitors() + gates(), [cell.name for cell in drawn if not cell.ring]
 
 

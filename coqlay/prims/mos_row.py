@@ -270,6 +270,8 @@ def draw(name, flavour, w, l, pattern, nets=None, body="b", ports=None, source=N
     cell.rail = rail
     cell.x_end = x_end
     cell.diffusion = (y_diff, y_top)
+    cell.flavour = fl.name
+    cell.gate_span = (gates[0][0], gates[-1][0] + l)
 
     if fl.well:
         enc = fl.well_enclosure

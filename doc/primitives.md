@@ -6,17 +6,38 @@ painted layer by layer. No Magic device generator and no kit cell is used.
 
 ## Flavours
 
-| flavour | device | L range (um) | W minimum (um) |
-|---|---|---|---|
-| n5 | sky130_fd_pr__nfet_g5v0d10v5 | 0.5 to 20 | 0.42 |
-| p5 | sky130_fd_pr__pfet_g5v0d10v5 | 0.5 to 20 | 0.42 |
-| nnat | sky130_fd_pr__nfet_03v3_nvt | 0.5 to 0.9 | 0.42 |
-| n18 | sky130_fd_pr__nfet_01v8 | 0.15 to 20 | 0.42 |
-| p18 | sky130_fd_pr__pfet_01v8 | 0.15 to 20 | 0.42 |
+| flavour | device | Magic type | L range (um) | W minimum (um) | A_VT (mV um) |
+|---|---|---|---|---|---|
+| n5 | sky130_fd_pr__nfet_g5v0d10v5 | mvnfet | 0.5 to 20 | 0.42 | 8.2 |
+| p5 | sky130_fd_pr__pfet_g5v0d10v5 | mvpfet | 0.5 to 20 | 0.42 | 12.0 |
+| nnat | sky130_fd_pr__nfet_03v3_nvt | nnfet | 0.5 to 0.9 | 0.42 | 8.22 |
+| n18 | sky130_fd_pr__nfet_01v8 | nfet | 0.15 to 20 | 0.42 | 3.356 |
+| p18 | sky130_fd_pr__pfet_01v8 | pfet | 0.15 to 20 | 0.42 | 5.856 |
+| n18lvt | sky130_fd_pr__nfet_01v8_lvt | nfetlvt | 0.15 to 20 | 0.42 | 5.456 |
+| p18lvt | sky130_fd_pr__pfet_01v8_lvt | pfetlvt | 0.35 to 20 | 0.42 | 10.89 |
+| p18hvt | sky130_fd_pr__pfet_01v8_hvt | pfethvt | 0.15 to 20 | 0.42 | 5.5 |
 
-The L ranges are those of the model bins. A W or L outside them, a length off the 5 nm grid, an unknown
-flavour, a bad pattern or ratio and too few dummies are refused with a `KitError` that names the parameter
-and the rule, and no file is written.
+The L ranges and W minima are those of the model bins in the kit's continuous models. The last L bin ends a
+little past the longest device (20.2 um for 20 um), and the W bins reach 1010 um (101 um for nfet_03v3_nvt), while
+the generators draw a finger up to 100 um wide. A W or L outside these ranges, a length off the 5 nm grid, an
+unknown flavour, a bad pattern or ratio and too few dummies are refused with a `KitError` that names the
+parameter and the rule, and no file is written. `tests/test_vt.py` reads the bins and the mismatch parameters from
+the kit's model files and holds the table to them.
+
+A_VT is sw_mm_vth0 of the kit's models_global.spice, which the models apply to the threshold of every finger as
+A_VT / sqrt(W L). nfet_03v3_nvt draws on the 6.0 mV um of nfet_01v8_nat and scales the shift by 1.37, so its
+figure is 8.22 mV um.
+
+### Threshold implants
+
+Magic paints LVTN around every nfetlvt and pfetlvt gate and HVTP around every pfethvt gate, 0.18 um out from the
+channel, and bridges gaps under 0.38 um, so the fingers of one row share one implant. Its deck keeps an lvt gate
+0.36 um (0.415 um across source and drain, lvtn.3a and lvtn.3b) and an hvt gate 0.36 um (hvtp.4) from a gate of
+another threshold, and lvt from hvt gates 0.74 um apart (lvtn.9). The outermost gate of a row stands 0.285 um
+inside its diffusion, so gates of two rows at the diffusion spacing are at least 0.84 um apart, and rows of any
+two thresholds may stand side by side. A ring adds no implant rule, since its tap is no gate and the kit's KLayout
+deck checks only the width, spacing and grid of the implants. A row holds one flavour, so no finger shares diffusion
+with a finger of another threshold.
 
 ## mos_row
 
@@ -67,6 +88,15 @@ the earlier reach test (taken from the tap's edge and 15 um) but failed LU.2:
 | row_n5_wide, row_p5_wide | `mos_row("n5", 100, 0.5, "DAAD")` and the same in p5 | yes |
 | row_n5_lu2 | `mos_row("n5", 12.755, 0.83, "DBBBABAD")` | yes |
 | mirror_n5_lu2 | `mirror("n5", 13.5, 19.345, (4, 6), dummies=2)` | yes |
+
+### beside
+
+`beside(rows, name, body="b")` places rows drawn by `mos_row` left to right, 0.14 um apart (met2.2 between their
+tracks), joins their body rails on met1 and, for PMOS, paints one n-well over all of them, since the rows' own
+wells would stand closer than nwell.2a. Where a row's gates would come closer to the next row's gates than the
+threshold rules above allow, the gap grows to the rule. The rows must share one polarity and oxide, carry no ring
+of their own and share no net but the body. The pins are those of the rows in order, with the joined rail as the
+body pin.
 
 ## mirror
 
@@ -196,6 +226,7 @@ cell with the klayout module. A MOS gate is poly over diffusion, p+ or n+ by its
 |---|---|
 | a PMOS gate lies in the hole of a closed n+ tap ring inside the same n-well | no closed n-well ring in the n-well holding the PMOS gate at X, Y um |
 | an NMOS gate, outside every n-well, lies in the hole of a closed p+ tap ring | no closed p+ ring around the NMOS gate at X, Y um |
+| the same for lvt, hvt and native gates | the gate named as NMOS lvt, PMOS lvt, PMOS hvt or NMOS native |
 | the whole edge of a deep n-well lies under a closed n-well ring | deep n-well at X, Y um has no n-well ring over its edge |
 | the ring around a gate is joined by contacts and metal, up to met3, to a net that carries a label | p+ ring around the NMOS gate at X, Y um is tied to no labelled net, and the same for the n-well ring of a PMOS gate |
 | an n+ tap in the n-well ring of a deep n-well is joined to a labelled net | n-well ring over the deep n-well at X, Y um is tied to no labelled net |
@@ -204,7 +235,11 @@ The last two rules are there because lvs can't see a ring that is tied only thro
 the ring to the devices' body through the substrate or the n-well. A run of lvs on a ringed mirror with the
 strap between ring and rail left out passed.
 
-A gate under neither or both implants, a p+ gate outside every n-well, an n+ gate in one, a missing or unreadable
+The threshold of a gate is read from LVTN (125/44), HVTP (78/44) and the thick-oxide marker. A thin gate under LVTN
+is lvt, under HVTP hvt, and a thick n+ gate under LVTN is the native device.
+
+A gate under neither or both implants, a p+ gate outside every n-well, an n+ gate in one, a gate that LVTN or HVTP
+covers only in part or both cover, an n+ gate under HVTP, a thick p+ gate under either, a missing or unreadable
 GDS and a GDS without exactly one top cell named after its file are errors, never a pass.
 
     python -m coqlay.checks.rings [--bare FILE] GDS ...
@@ -218,7 +253,8 @@ when every other cell passes and every bare cell fails, 1 on a failure and 2 on 
 
 `coqlay/prims/gallery.py` lists the cells that are signed off on their own in `signoff/primitives.toml`. The
 areas are those of `signoff run signoff/primitives.toml` in the clean-clone CI run of commit 392f292 on 2026-12-20,
-and those of the six latch-up cells from the clean-clone CI run of commit 5d86bd4 on the same day.
+those of the six latch-up cells from the clean-clone CI run of commit 5d86bd4 on the same day, and those of the
+lvt and hvt cells from the run of 2026-12-20 on the tree of issue 19.
 
 | cell | flavour | W (um) | L (um) | pattern or ratio | area (um2) |
 |---|---|---|---|---|---|
@@ -255,9 +291,28 @@ and those of the six latch-up cells from the clean-clone CI run of commit 5d86bd
 | pair_n18_large | n18 | 4 | 0.5 | 2 units | 456.3 |
 | pair_p18_small | p18 | 0.42 | 0.15 | 1 unit | 166.2 |
 | pair_p18_large | p18 | 4 | 0.5 | 2 units | 462.9 |
+| row_n18lvt_small | n18lvt | 0.42 | 0.15 | DAAD | 19.6 |
+| row_n18lvt_large | n18lvt | 2 | 0.5 | DAABBAAD | 63.9 |
+| row_p18lvt_small | p18lvt | 0.42 | 0.35 | DAAD | 23.1 |
+| row_p18lvt_large | p18lvt | 2 | 0.5 | DAABBAAD | 64.4 |
+| row_p18hvt_small | p18hvt | 0.42 | 0.15 | DAAD | 19.8 |
+| row_p18hvt_large | p18hvt | 2 | 0.5 | DAABBAAD | 64.4 |
+| row_p18lvt_p18 | p18lvt beside p18 | 1 | 0.5 | DAAD, DBBD in one n-well | 58.9 |
+| mirror_n18lvt_1x3 | n18lvt | 0.42 | 0.15 | 1:3 | 34.6 |
+| mirror_n18lvt_1x4 | n18lvt | 2 | 1 | 1:4 | 103.7 |
+| mirror_p18lvt_1x3 | p18lvt | 0.42 | 0.35 | 1:3 | 42.2 |
+| mirror_p18lvt_1x4 | p18lvt | 2 | 1 | 1:4 | 104.7 |
+| mirror_p18hvt_1x3 | p18hvt | 0.42 | 0.15 | 1:3 | 35.0 |
+| mirror_p18hvt_1x4 | p18hvt | 2 | 1 | 1:4 | 104.7 |
+| pair_n18lvt_small | n18lvt | 0.42 | 0.15 | 1 unit | 161.9 |
+| pair_n18lvt_large | n18lvt | 4 | 0.5 | 2 units | 456.3 |
+| pair_p18lvt_small | p18lvt | 0.42 | 0.35 | 1 unit | 184.9 |
+| pair_p18lvt_large | p18lvt | 4 | 1 | 3 units | 787.6 |
+| pair_p18hvt_small | p18hvt | 0.42 | 0.15 | 1 unit | 166.2 |
+| pair_p18hvt_large | p18hvt | 4 | 0.5 | 2 units | 462.9 |
 
-Every mirror and pair drawn without a ring of its own also stands in a ring, as the cell of the same name with
-`_ring` added.
+Every mirror and pair drawn without a ring of its own, and every lvt and hvt row, also stands in a ring, as the
+cell of the same name with `_ring` added.
 
 | ringed cell | ring | area (um2) | ringed cell | ring | area (um2) |
 |---|---|---|---|---|---|
@@ -269,11 +324,22 @@ Every mirror and pair drawn without a ring of its own also stands in a ring, as 
 | mirror_n18_1x3_ring | p | 67.3 | pair_p5_large_ring | n, thick | 783.9 |
 | pair_n18_small_ring | p | 226.7 | pair_p18_small_ring | n | 239.0 |
 | pair_n18_large_ring | p | 564.6 | pair_p18_large_ring | n | 583.4 |
+| row_n18lvt_small_ring | p | 44.3 | row_n18lvt_large_ring | p | 104.7 |
+| row_p18lvt_small_ring | n | 52.9 | row_p18lvt_large_ring | n | 110.2 |
+| row_p18hvt_small_ring | n | 47.8 | row_p18hvt_large_ring | n | 110.2 |
+| mirror_n18lvt_1x3_ring | p | 66.9 | mirror_n18lvt_1x4_ring | p | 160.6 |
+| mirror_p18lvt_1x3_ring | n | 82.8 | mirror_p18lvt_1x4_ring | n | 168.7 |
+| mirror_p18hvt_1x3_ring | n | 71.5 | mirror_p18hvt_1x4_ring | n | 168.7 |
+| pair_n18lvt_small_ring | p | 226.7 | pair_n18lvt_large_ring | p | 564.6 |
+| pair_p18lvt_small_ring | n | 260.2 | pair_p18lvt_large_ring | n | 932.9 |
+| pair_p18hvt_small_ring | n | 239.0 | pair_p18hvt_large_ring | n | 583.4 |
+| row_p18lvt_p18_ring | n | 106.5 | | | |
 
 | deep n-well cell | content | area (um2) |
 |---|---|---|
 | dnw_top_load | n18 1:2 mirror (1 um, 0.5 um) and p18 1:4 mirror (1 um, 0.5 um) in its n+ ring | 406.4 |
 | dnw_n18_1x2 | n18 1:2 mirror (1 um, 0.5 um) | 158.7 |
+| dnw_n18lvt_1x2 | n18lvt 1:2 mirror (1 um, 0.5 um) | 158.7 |
 
 | capacitor cell | units | unit (um) | area (um2) |
 |---|---|---|---|
@@ -296,7 +362,7 @@ tree committed as d851ef3.
 DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction pass on every cell. `mirror_n18_1x3`
 takes the path for two odd sides, with diffusion breaks, at a length that is an odd number of grid steps. The
 rings check passes every ringed, deep n-well and gate cell, passes the capacitor cells as holding no MOS gate, and
-finds each of the 29 bare cells without its ring.
+finds each of the 48 bare cells without its ring. The gallery holds 99 cells.
 
 ## Mirror ratio
 
@@ -323,8 +389,8 @@ and twice it. `tests/test_mirror_hand.py` repeats this comparison.
 
 ## Pair offset
 
-The testbenches `xschem/pair_n5_tb.sch` and `xschem/pair_p18_tb.sch` measure the input offset of
-`pair_n5_large_ring` and `pair_p18_large_ring`. An ideal 20 uA tail source gives each side 10 uA, both drains are
+The testbenches `xschem/pair_n5_tb.sch`, `xschem/pair_p18_tb.sch` and `xschem/pair_p18lvt_tb.sch` measure the input
+offset of `pair_n5_large_ring`, `pair_p18_large_ring` and `pair_p18lvt_large_ring`. An ideal 20 uA tail source gives each side 10 uA, both drains are
 held at one voltage through 0 V sources that read the two drain currents, and gb sits at a fixed common mode. A DC
 sweep of v(ga) - v(gb) from -50 to +50 mV in 201 points finds the input at which the drain currents are equal, and
 the bench prints it as `vos_mv` in mV. A sweep that never crosses fails the measure, which voids the run.
@@ -333,32 +399,37 @@ the bench prints it as `vos_mv` in mV. A sweep that never crosses fails the meas
 |---|---|---|---|---|---|
 | pair_n5 | {vdd}, 3.3 V | vdd/2 | vdd - 0.9 V | 0.55 to 0.68 V | 17.8 to 18.1 /V |
 | pair_p18 | own 1.8 V source | 0.3 V | 0.5 V | 1.34 to 1.42 V | 16.6 to 16.7 /V |
+| pair_p18lvt | own 1.8 V source | 0.3 V | 0.5 V | 0.85 to 1.09 V | 15.0 to 15.5 /V |
 
 The drain voltages stand for a mirror load of the other polarity, one gate-source drop from its rail. The p18
 pair is rated for 1.8 V, so its bench does not use {vdd} and every terminal stays between 0 and 1.8 V. The tail
 and gm/Id columns are from an ngspice operating point of each bench on the schematic netlist, at the five corners
-and 27 C. Both pairs run in moderate inversion, with Vdsat under 90 mV against at least 0.84 V across drain and
-source.
+and 27 C. The n5 and p18 pairs run in moderate inversion, with Vdsat under 90 mV against at least 0.84 V across
+drain and source. The p18lvt pair has Vdsat under 102 mV against at least 0.35 V, at fs.
 
 | row | limit | result | where |
 |---|---|---|---|
 | pair_offset_n5 (stretch) | sigma at most 3.3 mV | sigma 2.40 mV, -6.37 to +3.75 mV, mean -0.28 mV | tt, 40 samples |
 | pair_offset_p18 (stretch) | sigma at most 3.3 mV | sigma 2.09 mV, -4.39 to +4.77 mV, mean -0.23 mV | tt, 40 samples |
+| pair_offset_p18lvt (stretch) | sigma at most 3.3 mV | sigma 2.05 mV, -4.67 to +3.49 mV, mean -0.62 mV | tt, 40 samples |
 
-The limit puts 3 sigma at the 10 mV that the regulator's quiescent budget assumes for an amplifier input pair.
-The figures are from `signoff run signoff/primitives.toml --only spec` on 2026-12-20, on the extracted netlists,
-and are kept in `tests/fixtures/primitives_values.csv`. signoff's `values.csv` holds only the sigma of a row with
+The limit puts 3 sigma at the 10 mV that the regulator's quiescent budget assumes for an amplifier input pair. The
+figures are from `signoff run signoff/primitives.toml --only spec` on 2026-12-20, on the extracted netlists, and
+are kept in `tests/fixtures/primitives_values.csv`. signoff's `values.csv` holds only the sigma of a row with
 `statistic = "sigma"`, so the 40 samples of each bench were copied into the fixture from the run logs. On the
-schematic netlists, `signoff sim` with 40 samples gave a sigma of 2.17 mV (n5) and 2.09 mV (p18). The samples
-differ from those of the extracted netlists because the extracted devices, dummies included, come in another
-order and draw other values from the same seeds.
+schematic netlists, `signoff sim` with 40 samples gave a sigma of 2.17 mV (n5), 2.09 mV (p18) and 2.01 mV (p18lvt).
+The p18lvt figures are from `signoff run signoff/primitives.toml` on 2026-12-20 on the tree of issue 19, whose n5
+and p18 sigmas equal those above. The samples differ from those of the extracted netlists because the extracted
+devices, dummies included, come in another order and draw other values from the same seeds.
 
-The kit's models give both devices only a threshold mismatch, A_VT / sqrt(W L) for every finger on its own, with
-A_VT = 8.2 mV um for nfet_g5v0d10v5 and 5.856 mV um for pfet_01v8. With n fingers a device, the offset spreads by
-sqrt(2) A_VT / sqrt(W L n), which is 2.05 mV for the n5 pair (4 um by 1 um, 8 fingers) and 2.07 mV for the p18
-pair (4 um by 0.5 um, 8 fingers). The 99 % chi-square intervals of the sigma of 40 samples are 1.85 to 3.35 mV
-(n5) and 1.62 to 2.92 mV (p18). Each holds its hand figure and excludes half and twice it. Both means lie within
-3 sigma / sqrt(40) of zero. `tests/test_pair_hand.py` repeats this comparison.
+The kit's models give these devices only a threshold mismatch, A_VT / sqrt(W L) for every finger on its own, with
+A_VT from the flavour table. With n fingers a device, the offset spreads by sqrt(2) A_VT / sqrt(W L n), which is
+2.05 mV for the n5 pair (4 um by 1 um, 8 fingers), 2.07 mV for the p18 pair (4 um by 0.5 um, 8 fingers) and 2.22 mV
+for the p18lvt pair (4 um by 1 um, 12 fingers). The p18lvt pair takes three units a quadrant and L = 1 um because
+its A_VT is nearly twice that of pfet_01v8. At the p18 pair's size its hand figure would be 3.85 mV, past the
+limit. The 99 % chi-square intervals of the sigma of 40 samples are 1.85 to 3.35 mV (n5), 1.62 to 2.92 mV (p18) and
+1.58 to 2.86 mV (p18lvt). Each holds its hand figure and excludes half and twice it. All three means lie within 3
+sigma / sqrt(40) of zero. `tests/test_pair_hand.py` repeats this comparison.
 
 ## MIM capacitance
 

@@ -13,11 +13,12 @@ fails CI.
 | n+ ring partly outside its n-well | the n+ tap is cut to the n-well that holds the PMOS before the closure test, so a ring that runs partly outside the well passes when the part inside still closes. | `coqlay/checks/rings.py` |
 | tap under both implants | a tap region under both psdm and nsdm counts as a p+ ring and as an n+ ring. Magic does not write such a tap from Coqlay's layers. | `coqlay/checks/rings.py` |
 | which net a ring is on | the rings check asks that a ring be joined to some labelled net through contacts and metal up to met3. It does not ask which net, so a p+ ring tied to a signal net passes, and it does not look at the ring's distance from the devices. A ring tied only through met4 or met5, or labelled only in a parent cell, fails. | `coqlay/checks/rings.py` |
-| rings check on large blocks | each failing gate is tested against every tap polygon, and every cell's conductors are traced into nets. The 51 gallery cells take about 3 s in all (make rings on 2026-12-20, with mirror_n5_lu2 at 9400 um2 the largest), and a whole regulator may take much longer. | `coqlay/checks/rings.py` |
-| lone guardring cell | a ring with nothing inside holds no device, and signoff's lvs refuses a schematic with no device, so `guardring()` alone is not in the gallery. The ring is signed off inside the 16 ringed cells and the two deep n-well cells. | `coqlay/prims/guardring.py` |
+| rings check on large blocks | each failing gate is tested against every tap polygon, and every cell's conductors are traced into nets. The 100 cells of the gallery and the blocks take about 2.6 s in all (make rings on 2026-12-20, on the tree of issue 19, with mirror_n5_lu2 at 9400 um2 the largest), and a whole regulator may take much longer. | `coqlay/checks/rings.py` |
+| lone guardring cell | a ring with nothing inside holds no device, and signoff's lvs refuses a schematic with no device, so `guardring()` alone is not in the gallery. The ring is signed off inside the 35 ringed cells and the three deep n-well cells. | `coqlay/prims/guardring.py` |
 | nested rings | where two rings enclose a gate, one tied ring is enough, so a floating inner ring passes beside a tied outer one. | `coqlay/checks/rings.py` |
 | MIM top plate resistance | each unit is contacted by one via3 strip across its middle, so current in a 30 um top plate spreads up to 15 um through the plate. The kit's continuous model of cap_mim_m3_1 has no series resistance and Magic extracts none for the plate, so no run shows what the strip costs at the regulator's frequencies. | `coqlay/prims/mimcap.py` |
 | met4 over the bottom plate | Magic counts met4-to-met3 overlap capacitance through the top plate, which shields it in silicon, so every extracted array reads high by its met4 area over the plates: 1.3 to 1.8 % at 10 um units, 0.17 pF on midrail_decap. The decap row is then pessimistic at cap-high and the step optimistic at cap-low by that much. | `coqlay/prims/mimcap.py` |
 | MIM dummy ring | the kit models each unit alone, with no edge or neighbour term and a random mismatch of 0.47 % over the square root of its area in um2, so no simulation can show what the dummy ring of `mimcap_10_4x4_dummy` buys, and no mismatch row runs on the arrays. | `coqlay/prims/mimcap.py` |
 | tg5 inverter size | the local inverter takes the switch's finger width (10.25 um in tg5_large), far more than the PMOS gates need, which loads en. mos_row draws one W a row. | `coqlay/prims/tg5.py` |
 | layout stamps | `build/prims/built` and `build/blocks/built` are newer than the Makefile and the Python files under `coqlay/`, `coqlay/prims/` and `coqlay/blocks/`, and make draws nothing while they are. A layout that came to read any other file would not be drawn again when that file changes, and a planted fault whose patch touches only such a file would not be drawn by `make prims` in its copy. signoff then reports the fault as not caught, so it fails loudly. Today every layout is drawn from those files alone. | `Makefile` |
+| implant clearance never binds | `beside` widens the gap between rows of two thresholds to lvtn.3b, lvtn.9 or hvtp.4, but a row's outer gate stands 0.285 um inside its diffusion, so rows at the diffusion spacing are already 0.84 um apart and the widening has run only in a test with moved gates. No gallery cell places gates of two thresholds at the rule's distance, so no drc run has judged the implant edge at its limit. | `coqlay/prims/beside.py` |
