@@ -146,8 +146,9 @@ class Flavour:
         return RULES["diff/tap.17"] if self.thick else RULES["diff/tap.8"]
 
 
-# L and W minima are the first model bins in the kit's continuous models. Their last L bin ends at 20.2 um to
-# take 20 um devices, and their W bins reach 1010 um (101 um for nfet_03v3_nvt); a finger is drawn up to 100 um.
+# L and W minima are the first model bins in the kit's continuous models. The last L bin ends a little past the
+# longest device (20.2 um for 20 um), and the W bins reach 1010 um (101 um for nfet_03v3_nvt), while a finger is
+# drawn up to 100 um.
 FLAVOURS = {
     "n5": Flavour("n5", "sky130_fd_pr__nfet_g5v0d10v5", "n", True, "", "mvnfet", "mvndiff", "mvndc",
                   "mvpsubdiff", "mvpsc", 500, 20000, 420, 100000),
