@@ -1,10 +1,112 @@
 Design review
 =============
 
-The plan had one review before any design work, with faults R1 to R12. Their full table, with the failing case,
-the severity and the fix of each, is not written yet and stays on the pending list as
-``brief:doc:design_review``. The table below names the run that covers each row so far, and says open where no
-part of the project covers it yet.
+The plan had one review before any design work, with faults R1 to R12. The table gives each fault's failing
+case, its severity, the fix taken into the plan or the reason for none, and the test or run that covers it. A row
+says open where no part of the project covers it yet. Severity names what the fault would have broken: a binding
+row of the specification, the specification itself, or the project's process.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 10 28 30
+
+   * - row
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - At tt and 125 C a 1 mA step with the gates held moves vint by 110 to 150 mV on thick-oxide followers, and a
+       small-signal loop needs gm1 + gm2 of 11.1 mS whatever the decap, so step_pp, pm and iq cannot all hold
+       with 60 to 80 uA amplifiers.
+     - binding (step_pp, pm, iq)
+     - Each amplifier drives its gate with 0.5 mA peak from a static tail of 60 uA or less, the output stage runs
+       at 150 to 250 uA, and the halves are stacked in 1.8 V devices.
+     - ``tests/test_study_loop.py`` and ``tests/test_study_decap.py``: the node model of the two-branch loop
+       against the behavioural deck at 0, 100 pF and 1 nF of added capacitance (within 3 deg), the output pole,
+       the gate slew limit and gm1 + gm2 of 11.1 mS. The step and loop rows at every corner are open.
+   * - R2
+     - A capacitor from vint to g1 moves the gate with the source, so Vgs changes less on a droop (413 mV in the
+       reviewer's bench).
+     - binding (step_pp)
+     - Removed from the plan. Any fast path must be inverting.
+     - ``tests/test_study_loop.py``: the 36 pF hold capacitors moved from the gates to vint raise the peak
+       closed-loop impedance at vint from 150 Ohm to 1663 Ohm, with the node model checked against the closed
+       behavioural deck.
+   * - R3
+     - 36 pF of MIM reads 40.7 pF at cap-high (ca 2.23 fF/um2, dw 0.245 um) and 26.4 pF at cap-low.
+     - binding (decap)
+     - midrail_decap at 34 pF drawn or less in 30 um units. The step is judged at cap-low and the margin at
+       cap-high.
+     - The decap row of ``signoff/midrail_reg.toml`` on ``midrail_decap`` (18 units of 30 um, 32.4 pF drawn), met
+       at every corner from 29.1 pF (cap-low) to 36.9 pF (cap-high) in the run of 2026-12-20 on the tree of
+       commit 0db71c0. ``tests/test_mimcap.py`` holds each value against the kit's formula.
+   * - R4
+     - One 2 um2 unit of M1 as the sense copy spreads by 11.6 % at 2.5 uA, and 40 samples reach a trip of
+       1.32 mA.
+     - binding (trip_lo_mc)
+     - The 1/800 in two steps: 16 units of M1 (1/50), then a long-channel 16:1 mirror in g5v0d10v5.
+     - ``tests/test_study_sense.py``: the Pelgrom spread of the two steps from the kit's A_VT (about 2 % for the
+       example sizes). trip_hi_mc and trip_lo_mc are open.
+   * - R5
+     - The trip budget summed corner and mismatch terms and took +-11.5 % for the MIM, while Cint moves by
+       +13.0 % and -12.2 % at the cap corners.
+     - binding (trip rows)
+     - The budget is split the way the rows run, corners without mismatch and 40 samples at tt. Cint is sized
+       from the model value.
+     - ``tests/test_study_sense.py``: Cint at the three cap levels against kit AC runs, and the split budget
+       judged at every corner with the copy's systematic error folded in.
+   * - R6
+     - A ramp reports a true trip of 1.38 mA as 1.40 mA, and a ramp that starts at 1.4 mA hides the 1/400 fault.
+     - binding (trip_hi, trip_lo)
+     - Bisection between 1.0 and 3.0 mA to 5 uA in short runs, level changes only at a window's start, and a
+       failure when the bounds do not bracket.
+     - open (sense bisection and its tests)
+   * - R7
+     - The listed maxima of the iq budget summed to 364 uA, not 340, and a bias set across res_xhigh_po rises by
+       48 % at the low corner and 125 C.
+     - binding (iq)
+     - The budget was rebuilt at the worst corner, and the bias generator is named with its spread over the 15
+       points.
+     - ``tests/test_study_quiescent.py``: the budget at the 15 points for the Vgs/R generator of
+       ``coqlay.study.quiescent`` (largest total 365.9 uA at fs and 125 C), and Iq against the offset difference
+       against the behavioural decks. The iq row is open.
+   * - R8
+     - On a 100 ns ramp the 30 kHz reference filter holds vref near 0.28 V at 1 us, and the top domain sees
+       about 3.0 V.
+     - binding (startup_vtop)
+     - The filter is bypassed for a fixed window after power-up and en, the followers wait for vref, the decap is
+       split, and a clamp holds at en low.
+     - open (startup bench)
+   * - R9
+     - The regulator's area row, the pad's leakage row and the locked tables of primitives and apad were
+       missing.
+     - specification
+     - The rows and tables were added.
+     - The locked tables in ``signoff/``, compared by the lock check of every signoff run (clean-clone run of
+       28d9e72 on 2026-12-20).
+   * - R10
+     - About 335 runs, with 65 s per simulated us on an extracted netlist of 1600 separate fingers, could not fit
+       the CI time.
+     - process
+     - A CI cost table, merged follower extraction, bisection, and the short form that the request allows.
+     - ``doc/ci_cost.md``, measured in each issue's clean-clone run.
+   * - R11
+     - A 10 MOhm meter on a 250 kOhm tap moves vref by about 41 mV.
+     - binding (vint_static_mon)
+     - A separate tap, which the second review (S2) found wrong. The monitors are now unity-gain buffers.
+     - open (vint_static_mon row)
+   * - R12
+     - xschem writes an absolute ``sch_path`` line, so committed netlists differ between checkouts.
+     - process
+     - The Makefile strips the line.
+     - The ``[[rebuilt]]`` entry of ``signoff/primitives.toml``, which compares ``benches/*.sp`` with fresh
+       netlists in every signoff run.
+
+Later rounds
+------------
+
+Rows of the later rounds that have no part built yet are listed here with the run that will cover them.
 
 .. list-table::
    :header-rows: 1
@@ -13,39 +115,6 @@ part of the project covers it yet.
    * - row
      - subject
      - covered by
-   * - R2
-     - the vint-to-gate capacitor has the wrong sign
-     - open (regulator sizing study)
-   * - R3
-     - 36 pF of MIM fails the decap row at cap-high
-     - the decap row of ``signoff/midrail_reg.toml`` on ``midrail_decap`` (18 units of 30 um, 32.4 pF drawn), met at
-       every corner from 29.1 pF (cap-low) to 36.9 pF (cap-high) in the run of 2026-12-20 on the tree of commit
-       0db71c0; ``tests/test_mimcap.py`` holds each value against the kit's formula
-   * - R4
-     - one unit of M1 as the sense copy
-     - open (sense study, trip_hi_mc and trip_lo_mc)
-   * - R5
-     - the trip budget's corner and mismatch split
-     - open (sense study)
-   * - R6
-     - the trip ramp rounds up
-     - open (sense bisection and its tests)
-   * - R7
-     - the Iq budget and the bias spread
-     - open (quiescent study, iq row)
-   * - R8
-     - the filtered reference at start-up
-     - open (startup bench)
-   * - R9
-     - missing stretch rows and locked tables
-     - the locked tables in ``signoff/``, compared by the lock check of every signoff run (clean-clone run of
-       28d9e72 on 2026-12-20)
-   * - R10
-     - the CI budget
-     - ``doc/ci_cost.md``, measured in the clean-clone run of 392f292 on 2026-12-20 (300 s on two cores)
-   * - R11
-     - a meter on the monitored reference (superseded by S2)
-     - open (vint_static_mon row)
    * - T2
      - en falling while the domains run
      - open (startup bench)
@@ -57,7 +126,8 @@ part of the project covers it yet.
      - open (sizing study, step_pp and iq rows)
    * - U3
      - the sense copy cannot reach its follower's Vds
-     - open (trip rows)
+     - ``tests/test_study_sense.py`` gives the copy's error at 0.3 V against 1.65 V at the 15 points (-21.4 to
+       -15.7 % for nfet_01v8 4/0.5 um). The trip rows are open.
 
 Second review
 -------------

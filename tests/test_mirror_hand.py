@@ -69,7 +69,8 @@ def test_spread_orders():
     assert ratio_sigma_pct("p5", 2, 4, 4, 2, 8) > ratio_sigma_pct("n5", 2, 4, 4, 2, 8)
 
 
-@pytest.mark.parametrize("args", [(2, 4, 0, 2, 8), (2, 0, 4, 2, 8), (2, 4, 4, 0, 8), (-2, 4, 4, 2, 8)])
+@pytest.mark.parametrize("args", [(2, 4, 0, 2, 8), (2, 0, 4, 2, 8), (2, 4, 4, 0, 8), (-2, 4, 4, 2, 8),
+                                  (2, 4, math.nan, 2, 8), (2, 4, 4, 2.5, 8), (2, 4, 4, 2, "8")])
 def test_spread_refuses_bad_sizes(args):
     with pytest.raises(ValueError):
         ratio_sigma_pct("n5", *args)

@@ -16,8 +16,13 @@ def ratio_sigma_pct(flavour, w, l, gm_id, reference_fingers, output_fingers):
     device, so the reference and output each average their own fingers' offsets.
     """
     get_flavour(flavour)
-    if min(w, l, gm_id) <= 0 or min(reference_fingers, output_fingers) < 1:
-        raise ValueError("w, l, gm/Id and both finger counts must be positive")
+    sizes = (w, l, gm_id)
+    fingers = (reference_fingers, output_fingers)
+    if not all(isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x) and x > 0
+               for x in sizes):
+        raise ValueError(f"w, l and gm/Id must be positive numbers, not {sizes!r}")
+    if not all(isinstance(n, int) and not isinstance(n, bool) and n >= 1 for n in fingers):
+        raise ValueError(f"finger counts must be whole and positive, not {fingers!r}")
     sigma_vt = AVT[flavour] / math.sqrt(w * l)
     return 100 * gm_id * sigma_vt * math.sqrt(1 / reference_fingers + 1 / output_fingers)
 

@@ -22,3 +22,6 @@ fails CI.
 | tg5 inverter size | the local inverter takes the switch's finger width (10.25 um in tg5_large), far more than the PMOS gates need, which loads en. mos_row draws one W a row. | `coqlay/prims/tg5.py` |
 | layout stamps | `build/prims/built` and `build/blocks/built` are newer than the Makefile and the Python files under `coqlay/`, `coqlay/prims/` and `coqlay/blocks/`, and make draws nothing while they are. A layout that came to read any other file would not be drawn again when that file changes, and a planted fault whose patch touches only such a file would not be drawn by `make prims` in its copy. signoff then reports the fault as not caught, so it fails loudly. Today every layout is drawn from those files alone. | `Makefile` |
 | implant clearance never binds | `beside` widens the gap between rows of two thresholds to lvtn.3b, lvtn.9 or hvtp.4, but a row's outer gate stands 0.285 um inside its diffusion, so rows at the diffusion spacing are already 0.84 um apart and the widening has run only in a test with moved gates. No gallery cell places gates of two thresholds at the rule's distance, so no drc run has judged the implant edge at its limit. | `coqlay/prims/beside.py` |
+| res_xhigh_po over temperature | ngspice drops tc1 and tc2 of a resistor whose value is an expression of its voltages, and the kit writes the body of res_xhigh_po that way, so every kit run holds the resistor at its 25 C value (a 400 um resistor reads within 0.02 % at -40, 27 and 125 C, where the model declares 1.18, 1.00 and 0.78). `coqlay.study.quiescent` lengthens its resistors by the declared factor, but a signoff bench can't, so a resistor-set current in the regulator reads flat in temperature in its own runs. | the kit's `models_resistors.spice` under ngspice |
+| behavioural decks share the hand models | the loop, impedance, class-AB and fallback decks are built from the same ideal elements as the study's equations, so their agreement catches a wrong sign, factor or node equation but says nothing about the kit's devices. The kit-level figures come with the sizing study. | `coqlay/study/decks/` |
+| trip terms left out | the sense study's trip leaves out the comparators' offset, the divider's mismatch and the 16:1 mirror's own systematic error, including its output's Vds as Cint charges. | `coqlay/study/sense.py` |
