@@ -4,7 +4,7 @@
 Downconversion Through Charge-Recycling* (Sections II-A and III) before the design relies on them. Each module
 compares its figures once with an ngspice run of the same circuit. Behavioural circuits are in
 `coqlay/study/decks/` and kit decks take the model files of a locked corner as signoff writes them. The figures
-below are printed by `python3 -m coqlay.study.summary` on the tree of commit COMMIT, except where a line names
+below are printed by `.venv/bin/python -m coqlay.study.summary` on the tree of commit 96fc93c, except where a line names
 another run.
 
 ## Paper figures recomputed
