@@ -1,12 +1,12 @@
 # CI cost
 
-CI must end within 60 minutes, and the whole run is planned to stay within 90 core-minutes. `.ci/run` calls
-`make signoff` on its clean checkout, then `make test`. The table gives the simulations and the measured time of
-each part. The times are those of a clean clone of commit 71bafa2 on 2026-12-20, run with an empty HOME and held to
-two cores with `taskset -c 0,1`. The signoff checks are timed by signoff itself, and the wholes by `.ci/run`. The rows of
-make prims, make blocks, the netlists, the virtual environment and make rings are from the clean clone of b5d5178,
-where they were timed one by one, and were not timed again. The seconds a run are from running one deck of each bench again with
-ngspice on one core, in the run of 6836aa0, and that of pair_p18lvt in the run of b5d5178.
+CI must end within 60 minutes, and the whole run is planned to stay within 90 core-minutes. `.ci/run` calls `make
+signoff` on its clean checkout, then `make test`. The table gives the simulations and the measured time of each
+part. The times are those of a clean clone of commit 71bafa2 on 2026-12-20, run with an empty HOME and held to two
+cores with `taskset -c 0,1`. The signoff checks are timed by signoff itself, and the wholes by `.ci/run`. The rows
+of make prims, make blocks, the netlists, the virtual environment and make rings are from the clean clone of
+b5d5178, where they were timed one by one, and were not timed again. The seconds a run are from running one deck of
+each bench again with ngspice on one core, in the run of 6836aa0, and that of pair_p18lvt in the run of b5d5178.
 
 | part | runs | seconds (2 cores, wall) | seconds a run (one core) |
 |---|---|---|---|
@@ -37,10 +37,10 @@ ngspice on one core, in the run of 6836aa0, and that of pair_p18lvt in the run o
 
 signoff runs its checks side by side, so the parts overlap and do not add up to the whole. `make signoff` builds no
 virtual environment, so each of the five fault copies that runs a command builds its own, at 30 to 40 s each with a
-cold or a warm pip cache. That is most of the growth of the faults check from 89 s in the run of 6836aa0. The 39
-lvt and hvt cells of b5d5178 took drc, lvs and pex from 111, 94 and 94 s to 192, 150 and 149 s, and the whole
-`.ci/run` from 505 to 603 s. The hand analysis of 71bafa2 added 152 tests and 58 ngspice runs to pytest, which
-took it from 61 to 109 s. The faults check read 325 s against 262 s for the same five patches in the run of b5d5178,
-although nothing that it builds changed. The cause was not measured. `make test` draws no layout in CI, because the stamps that `make signoff` left are
-newer than every source. The seconds a run of the mirror and pair benches are from the run of 5d86bd4 and were not
-measured again. Every other regulator row has no bench yet and costs nothing.
+cold or a warm pip cache. That is most of the growth of the faults check from 89 s in the run of 6836aa0. The 39 lvt
+and hvt cells of b5d5178 took drc, lvs and pex from 111, 94 and 94 s to 192, 150 and 149 s, and the whole `.ci/run`
+from 505 to 603 s. The hand analysis of 71bafa2 added 152 tests and 58 ngspice runs to pytest, which took it from 61
+to 109 s. The faults check read 325 s against 262 s for the same five patches in the run of b5d5178, although
+nothing that it builds changed. The cause was not measured. `make test` draws no layout in CI, because the stamps
+that `make signoff` left are newer than every source. The seconds a run of the mirror and pair benches are from the
+run of 5d86bd4 and were not measured again. Every other regulator row has no bench yet and costs nothing.
