@@ -91,36 +91,27 @@ class Loop:
                     for k, (a, r, sh) in enumerate(zip(self.gm_amp, self.ro_amp, share)))
         return total / (1 + s / self.output_pole)
 
+    def node_matrix(self, x, closed):
+        """Admittances of g1, g2 and vint at s = x; closed ties the amplifiers' input to vint."""
+        (a1, a2), (r1, r2) = self.gm_amp, self.ro_amp
+        (m1, m2), (f1, f2), (h1, h2) = self.gm_follower, self.c_follow, self.c_hold
+        tie = (a1, a2) if closed else (0, 0)
+        return np.array([
+            [1 / r1 + x * (h1 + f1), 0, tie[0] - x * f1],
+            [0, 1 / r2 + x * (h2 + f2), tie[1] - x * f2],
+            [-(m1 + x * f1), -(m2 + x * f2), m1 + m2 + x * (f1 + f2 + self.c_out) + self.g_load],
+        ])
+
     def nodes(self, s):
         """Loop gain -v(vint) / v(vsense) of the node equations at g1, g2 and vint."""
         s = np.atleast_1d(np.asarray(s, dtype=complex))
-        gain = np.empty_like(s)
-        (a1, a2), (r1, r2) = self.gm_amp, self.ro_amp
-        (m1, m2), (f1, f2), (h1, h2) = self.gm_follower, self.c_follow, self.c_hold
-        for i, x in enumerate(s):
-            matrix = np.array([
-                [1 / r1 + x * (h1 + f1), 0, -x * f1],
-                [0, 1 / r2 + x * (h2 + f2), -x * f2],
-                [-(m1 + x * f1), -(m2 + x * f2), m1 + m2 + x * (f1 + f2 + self.c_out) + self.g_load],
-            ])
-            drive = np.array([-a1, -a2, 0])
-            gain[i] = -np.linalg.solve(matrix, drive)[2]
-        return gain
+        drive = np.array([-self.gm_amp[0], -self.gm_amp[1], 0])
+        return np.array([-np.linalg.solve(self.node_matrix(x, False), drive)[2] for x in s])
 
     def output_impedance(self, s):
         """Closed-loop impedance at vint in ohm, vsense tied to vint."""
         s = np.atleast_1d(np.asarray(s, dtype=complex))
-        impedance = np.empty_like(s)
-        (a1, a2), (r1, r2) = self.gm_amp, self.ro_amp
-        (m1, m2), (f1, f2), (h1, h2) = self.gm_follower, self.c_follow, self.c_hold
-        for i, x in enumerate(s):
-            matrix = np.array([
-                [1 / r1 + x * (h1 + f1), 0, a1 - x * f1],
-                [0, 1 / r2 + x * (h2 + f2), a2 - x * f2],
-                [-(m1 + x * f1), -(m2 + x * f2), m1 + m2 + x * (f1 + f2 + self.c_out) + self.g_load],
-            ])
-            impedance[i] = np.linalg.solve(matrix, np.array([0, 0, 1]))[2]
-        return impedance
+        return np.array([np.linalg.solve(self.node_matrix(x, True), np.array([0, 0, 1]))[2] for x in s])
 
     def crossing(self, form="nodes"):
         """Unity-gain frequency in Hz and phase margin in degrees of the chosen form."""

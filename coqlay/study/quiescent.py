@@ -13,7 +13,7 @@ import math
 import re
 
 from .bench import run_deck
-from .corners import continuous, header, kit_parameter, points
+from .corners import continuous, header, kit_parameter, locked_corners
 
 BOLTZMANN_OVER_Q = 8.617333262e-5     # V/K
 IQ_LIMIT = 400e-6
@@ -145,8 +145,6 @@ def resistor_ratio(level, temp):
 
 def generator_currents(generator=GENERATOR, timeout=60):
     """Bias current in A of the named generator at the 15 points, from one kit run per corner."""
-    from .corners import locked_corners
-
     currents = {}
     for corner, (_, res, _) in locked_corners().items():
         lengths = {}
@@ -168,8 +166,6 @@ def budget(currents, branches=BRANCHES):
     `currents` maps (corner, temp) to the generator's current. A generator branch scales with it, the divider
     with 1 / R of the corner's resistor level, and the clocked branch stays.
     """
-    from .corners import locked_corners
-
     if not currents:
         raise QuiescentError("no generator currents")
     levels = {corner: res for corner, (_, res, _) in locked_corners().items()}
