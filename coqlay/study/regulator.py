@@ -11,7 +11,7 @@ from . import sim
 from .bench import printed
 from .corners import LIMITS, CornerError
 
-CELLS = ("followers", "regcore", "biasgen", "monbuf", "regstudy")
+CELLS = ("followers", "regcore", "biasgen", "monbuf", "regref", "regstudy")
 KINDS = ("static", "step", "loop", "iq")
 
 # the figure that each kind is judged by, as named in the locked limits

@@ -37,10 +37,9 @@ xs3 vdd gnd kick n1 a biasgen_start
 .subckt biasgen_start vdd gnd kick on1 on2
 xs1 kick on1 mid gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1
 xs2 mid on2 gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1
-xs3 kick gnd p1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
-xs4 p1 gnd p2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
-xs5 p2 gnd p3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
-xs6 p3 gnd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
+* the pull-up is a resistor of about 7 MOhm (0.3 uA) and not a chain of off pfet_g5v0d10v5, because between such
+* devices the kit's model drives the inner nodes several volts below gnd on a fast vdd ramp
+xs3 vdd kick gnd sky130_fd_pr__res_xhigh_po w=0.35 l=1300
 .ends
 
 * candidates of the sizing study

@@ -1,8 +1,8 @@
 * regulator core of the sizing study: amplifiers, floating class-AB bias, followers and hold capacitors, kit devices
 * top half between vdd and vint (nmos in a deep n-well whose p-well is vint), bottom half between vint and gnd
 
-.subckt regcore vdd gnd vint vsense vref iref
-+ fingers=800 kb=54 ib=16 ith=6 itl=12 ba=4 bal=4 dead=1 ch1=30 ch2=40 chx=14 wpair=10 lpair=1 mpair=4
+.subckt regcore vdd gnd vint vsense vref iref run off tie ipu ipd
++ fingers=800 kb=54 ib=16 ith=6 itl=12 ba=4 bal=4 dead=1 ch1=30 ch2=80 chx=20 wpair=10 lpair=1 mpair=4
 
 * bias master: iref (1 uA) into an n5 diode, copies in whole microamps
 xnd iref iref gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 m=1 mult=1
@@ -26,9 +26,26 @@ xch1 g1 gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m={ch1} mult={ch1}
 xch2 g2 gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m={ch2} mult={ch2}
 xchx x gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m={chx} mult={chx}
 
-* gate switches to vint, open in operation
-xsw1 g1 gnd vint gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=1 mult=1
-xsw2 g2 gnd vint gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=1 mult=1
+* gate and well switches to vint, closed while tie is high and open in operation
+xsw1 g1 tie vint gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=4 mult=4
+xsw2 g2 tie vint gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=4 mult=4
+xswx x tie vint gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=1 mult=1
+
+* while off is high (run low) the bias is shorted and both adaptive tails are held off, because with no bias a
+* tail's boost loop (gain about 3) latches on the replica of the side that the error favours; amp_lo's boost is cut
+* at its mirror and not at er, which would put the tail's whole voltage across the pfet_01v8 replica
+xoff iref off gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 m=1 mult=1
+xoffa dra off vint gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 m=1 mult=1
+xoffb pq run vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 m=1 mult=1
+
+* gate release: the current into ipu pulls g1 down to vint and the current out of ipd pulls g2 up to vint, each
+* through a mirror whose source is vint, so that a pull stops at vint
+* the pmos pair is pfet_01v8_lvt in a well of its own on vint, so that its diode leaves the current sink headroom
+* at ss -40 C; a native nmos for the other pair would conduct at zero gate voltage in operation
+xpud ipu ipu vint gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 m=4 mult=4
+xpu1 g1 ipu vint gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 m=4 mult=4
+xpdd ipd ipd vint vint sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=4 mult=4
+xpd2 g2 ipd vint vint sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=4 mult=4
 
 * amp_hi: pmos pair on a pmos tail at vdd, nmos mirror to vint, the vsense side's drain on g1
 xthb pbh iref gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 m=1 mult=1

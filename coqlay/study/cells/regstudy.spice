@@ -1,29 +1,7 @@
-* the regulator of the sizing study as one cell: bias generator, reference ladder and filter, monitor buffers, core
+* the regulator of the sizing study in operation: bias, reference and monitors, and the core with its switches open
 
 .subckt regstudy vdd gnd vint vsense vref_mon vhi_mon vlo_mon
 + gen_w=4 gen_l=16
-
-* bias generator and its copies: iref into the core, 1 uA into each monitor
-xgen vdd gnd nbias pbias biasgen
-xcopy iref pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={gen_w} l={gen_l} m=1
-xcopy_ref ibref pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={gen_w} l={gen_l} m=1
-xcopy_hi ibhi pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={gen_w} l={gen_l} m=1
-xcopy_lo iblo pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={gen_w} l={gen_l} m=1
-
-* res_xhigh_po ladder of about 1 MOhm, taps at 0.284, 0.5 and 0.716 of vdd
-xrl gnd vrefh gnd sky130_fd_pr__res_xhigh_po w=1 l=147
-xrm1 vrefh vmid gnd sky130_fd_pr__res_xhigh_po w=1 l=112
-xrm2 vmid vrefl gnd sky130_fd_pr__res_xhigh_po w=1 l=112
-xrh vrefl vdd gnd sky130_fd_pr__res_xhigh_po w=1 l=147
-
-* vref filter to the amplifiers, about 20 kHz
-xrf vmid vref gnd sky130_fd_pr__res_xhigh_po w=1 l=1000 m=1
-xcf vref gnd sky130_fd_pr__cap_mim_m3_1 w=40 l=40 m=1
-
-* monitors
-xmon_ref vdd gnd ibref vmid vref_mon monbuf
-xmon_hi vdd gnd ibhi vrefh vhi_mon monbuf
-xmon_lo vdd gnd iblo vrefl vlo_mon monbuf
-
-xcore vdd gnd vint vsense vref iref regcore
+xref vdd gnd iref vref vmid vrefh vrefl vref_mon vhi_mon vlo_mon gnd regref gen_w={gen_w} gen_l={gen_l}
+xcore vdd gnd vint vsense vref iref vdd gnd gnd vint vint regcore
 .ends
