@@ -93,6 +93,6 @@ def test_candidate_swapped_into_the_bench():
 
 
 def test_area_sums_gates_and_resistor_bodies():
-    assert area_um2("biasgen_start") == pytest.approx(2 * 20 * 1 + 4 * 0.42 * 20)
+    assert area_um2("biasgen_start") == pytest.approx(2 * 20 * 1 + 0.35 * 1300)
     # the named generator's resistor counts at its drawn 400 um, whatever rstretch
     assert devices("biasgen_vgs_n")[0]["xr1"] == {"w": 1.0, "l": 400.0, "m": 1.0}

@@ -68,13 +68,18 @@ xipds ipd pull ipd_s gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5
 xwt1 wt1 nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 m=2 mult=2
 xwa1 wd1 vint wt1 gnd sky130_fd_pr__nfet_g5v0d10v5 w={wwin} l=1
 xwb1 whi vref wt1 gnd sky130_fd_pr__nfet_g5v0d10v5 w={wwin*ratio} l=1
-xwm1 wd1 wd1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1
-xwo1 whi wd1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1
+xwm1 wd1 wd1 wvdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1
+xwo1 whi wd1 wvdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1
 xwt2 wt2 nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 m=2 mult=2
 xwa2 wd2 vref wt2 gnd sky130_fd_pr__nfet_g5v0d10v5 w={wwin} l=1
 xwb2 wlo vint wt2 gnd sky130_fd_pr__nfet_g5v0d10v5 w={wwin*ratio} l=1
-xwm2 wd2 wd2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1
-xwo2 wlo wd2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1
+xwm2 wd2 wd2 wvdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1
+xwo2 wlo wd2 wvdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1
+* with the bias off the comparators' loads are cut and their outputs held at gnd, which reads as inside the window
+* and leaves the settled timer alone; floating, the outputs sat at their inverters' thresholds and drew 130 uA
+xws wvdd on_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
+xwh1 whi on_n gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+xwh2 wlo on_n gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 xwi1 vdd gnd whi whi_n inv
 xwi2 vdd gnd wlo wlo_n inv
 xwin vdd gnd whi_n wlo_n win_n nand2

@@ -30,3 +30,4 @@ fails CI.
 | body capacitance in the decap row | with the followers' wells on the held node x, their body-to-source capacitance acts on vint like Cgs, but the row measures Cgg with the body at AC ground and does not count it. The study gives a second figure with it (39.0 pF against 30.0 pF) and sizes to both; the row itself would pass a design that relies on more. | `coqlay/study/floor.py`, the decap row |
 | well junctions on x | the followers' wells (M1's p-well to its deep n-well, M2's n-well to the substrate) sit on x, and their junction capacitance and leakage are in no device model, so no study figure includes them. Leakage into x shifts the string's current the way impact ionisation did. | `coqlay/study/cells/followers.spice` |
 | impact ionisation by bin | the kit's pfet_01v8 gives 50 uA of substrate current at 10 mA and ss 125 C for 8/0.5 um fingers, 1 uA for 10/0.65 um and none for 5/0.5 um. The design's static figure at ss depends on the 10/0.65 um bin's value, which no run can check against silicon. | the kit's pfet_01v8 bins |
+| tied gate node in the hand loop | `coqlay.study.loopcheck` ties g1, x and g2 into one node, which read the margin above the exact ports while the hold capacitors were 30, 40 and 14 units. With 80 on g2 and 20 on x (sizing part 2) it reads 0.4 deg below them at tt 27 C, cdom 0 and 1 nF, so the test that the tie raises the margin is an xfail in `tests/test_study_loopcheck.py`. The crossing still agrees. | `coqlay/study/loopcheck.py` |
