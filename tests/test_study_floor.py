@@ -213,3 +213,14 @@ def test_garbled_cgg_fails(old, new):
 def test_transient_figures_are_asked_for_when_run():
     with pytest.raises(MeasureError):
         read_floor(GOOD_FLOOR, IQ, transient=True)
+
+
+def test_hold_units_come_from_the_core(tmp_path):
+    from coqlay.study.floor import hold_units
+
+    core = tmp_path / "regcore.spice"
+    core.write_text(".subckt regcore a b\n+ ch1=12 ch2=34 chx=5\n.ends\n")
+    assert hold_units(core) == (12, 34)
+    core.write_text(".subckt regcore a b\n+ ch1=12 chx=5\n.ends\n")
+    with pytest.raises(MeasureError, match="ch1 and ch2"):
+        hold_units(core)

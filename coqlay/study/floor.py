@@ -37,7 +37,15 @@ PLAN_M2 = (8, 0.5)
 # the regulator's mim units of 30 um: explicit decap on vint, and the hold capacitors on g1 and g2
 MIM = (30, 30)
 DECAP_UNITS = 3
-HOLD_UNITS = (30, 40)
+
+
+def hold_units(path=None):
+    """The hold capacitors' units on g1 and g2, the defaults of regcore's ch1 and ch2."""
+    text = (path or sim.CELLS / "regcore.spice").read_text()
+    found = [re.findall(rf"^\+.*\b{name}=(\d+)\b", text, re.MULTILINE) for name in ("ch1", "ch2")]
+    if any(len(units) != 1 for units in found):
+        raise MeasureError(f"regcore gives ch1 and ch2 {found}, not once each")
+    return tuple(int(units[0]) for units in found)
 
 
 class FloorError(MeasureError):
@@ -140,7 +148,8 @@ def floor(corner, temp, fingers=800, iq=250e-6, di=1e-3, transient=False, m2=Non
     return read_floor(output, iq, transient)
 
 
-def cgg(corner, temp, fingers=800, iq_hi=250e-6, iq_lo=250e-6, holds=HOLD_UNITS, units=DECAP_UNITS, **parameters):
+def cgg(corner, temp, fingers=800, iq_hi=250e-6, iq_lo=250e-6, holds=None, units=DECAP_UNITS, **parameters):
+    holds = holds or hold_units()
     settings = dict(parameters, fingers=fingers, iq_hi=iq_hi, iq_lo=iq_lo, ch1=holds[0], ch2=holds[1],
                     dec_units=units)
     output, _ = sim.simulate(deck("sizing_cgg", corner, temp, settings))
@@ -229,8 +238,9 @@ def decap_parts(explicit, holds, gates, bodies=None):
     return parts
 
 
-def decap(corner, temp, operating=None, fingers=800, units=DECAP_UNITS, holds=HOLD_UNITS):
+def decap(corner, temp, operating=None, fingers=800, units=DECAP_UNITS, holds=None):
     """Both decap figures in pF for the regulator as designed, at its operating point unless one is given."""
+    holds = holds or hold_units()
     iq_hi, iq_lo = operating or operating_point(corner, temp)
     found = cgg(corner, temp, fingers, iq_hi, iq_lo, holds, units)
     unit = mim_unit(corner)

@@ -119,7 +119,9 @@ def main(argv=None):
             print(f"{corner} {temp:g} ramp {ramp:g} cskew {cskew:g}: {result}")
             continue
         values = " ".join(f"{name} {result[name]:.4g}" if result[name] is not None else f"{name} -" for name in ROWS)
-        print(f"{corner} {temp:g} ramp {ramp:g} cskew {cskew:g}: {values}")
+        models = " ".join(f"{model} {value:.3f} {device} {which}"
+                          for model, (value, device, which) in sorted(result["soa_by_model"].items()))
+        print(f"{corner} {temp:g} ramp {ramp:g} cskew {cskew:g}: {values} | {models}")
     return 1 if failed else 0
 
 
