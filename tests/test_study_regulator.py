@@ -154,8 +154,9 @@ def test_command_line_prints_figures(load, capsys):
 # the real cells, one tt 27 C run of each bench
 
 def test_real_static():
+    # the staircase stays on the live solution, where the dead one reads vint about 2.5 V low
     figures = regulator.static("tt", 27)
-    assert abs(figures["vint_dev_mv"]) < 300
+    assert abs(figures["vint_dev_mv"]) < 30
     assert figures["vint_dev_imis_ma"] == pytest.approx(max(-10, min(10, figures["vint_dev_imis_ma"])), abs=1e-9)
 
 

@@ -72,7 +72,9 @@ def static_points(output):
 def static(corner, temp, seed=None, cells=CELLS, **parameters):
     """Signed vint - vdd/2 of largest magnitude over the imis sweep, in mV, and the imis where it lies."""
     output, _ = run("static", corner, temp, seed, parameters, None, cells)
-    imis, vint, vdd = static_points(output)
+
+    # the staircase runs up from 0 and then down, and each level is settled on its own
+    imis, vint, vdd = (list(column) for column in zip(*sorted(zip(*static_points(output)))))
     result = measure.static_deviation(imis, vint, vdd)
     return {"vint_dev_mv": result.value * 1e3, "vint_dev_imis_ma": result.imis * 1e3}
 

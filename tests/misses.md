@@ -26,7 +26,7 @@ fails CI.
 | behavioural decks share the hand models | the loop, impedance, class-AB and fallback decks are built from the same ideal elements as the study's equations, so their agreement catches a wrong sign, factor or node equation but says nothing about the kit's devices. The kit-level figures come with the sizing study. | `coqlay/study/decks/` |
 | trip terms left out | the sense study's trip leaves out the comparators' offset, the divider's mismatch and the 16:1 mirror's own systematic error, including its output's Vds as Cint charges. | `coqlay/study/sense.py` |
 | hand loop margin | `coqlay.study.loop` reads the margin 1.7 deg higher than the Tian probe at tt 27 C (cdom 0 and 1 nF), because it takes each amplifier's gm as real while the drive lags about 1 deg at the crossing, where vref follows vsense through the pairs' gate capacitance. The crossing and the margin lost to 1 nF agree. The absolute-margin test is an xfail in `tests/test_study_loopcheck.py`. | `coqlay/study/loop.py`, `coqlay/study/cells/regstudy.spice` |
-| DC sweeps of the study cell | ngspice's dc sweep of imis over the whole study cell falls back to gmin stepping at every point, and it overflowed a res_xhigh_po expression in five mismatch samples and, with finer stepping, returned a point at sf 27 C with vint 0.31 V low. The cause was not found. The static bench now takes one operating point a level with 1 pS from every node to gnd (rshunt), which converged in every sample it ran. Without rshunt two operating points overflowed the same way, and with finer gmin stepping in place of rshunt the operating points went to source stepping and returned vint 0.25 to 0.4 V low without an error. Any future bench on this cell can do the same. | `xschem/sizing_static_tb.sch`, the schematic issue's static bench |
+| DC sweeps of the study cell | ngspice's dc sweep of imis over the whole study cell falls back to gmin stepping at every point, and it overflowed a res_xhigh_po expression in five mismatch samples and, with finer stepping, returned a point at sf 27 C with vint 0.31 V low. The cause was not found. The static bench then took one operating point a level with 1 pS from every node to gnd (rshunt). Without rshunt two operating points overflowed the same way, and with finer gmin stepping in place of rshunt the operating points went to source stepping and returned vint 0.25 to 0.4 V low without an error. With sizing part 2's core some operating points at 125 C found a second, dead solution with vint below gnd, so the static bench now runs one staircase transient of imis from the operating point at 0, which no run has yet shown wrong. A signoff static bench on this cell has the same choice to make. | `xschem/sizing_static_tb.sch`, the schematic issue's static bench |
 | body capacitance in the decap row | with the followers' wells on the held node x, their body-to-source capacitance acts on vint like Cgs, but the row measures Cgg with the body at AC ground and does not count it. The study gives a second figure with it (39.0 pF against 30.0 pF) and sizes to both; the row itself would pass a design that relies on more. | `coqlay/study/floor.py`, the decap row |
 | well junctions on x | the followers' wells (M1's p-well to its deep n-well, M2's n-well to the substrate) sit on x, and their junction capacitance and leakage are in no device model, so no study figure includes them. Leakage into x shifts the string's current the way impact ionisation did. | `coqlay/study/cells/followers.spice` |
 | impact ionisation by bin | the kit's pfet_01v8 gives 50 uA of substrate current at 10 mA and ss 125 C for 8/0.5 um fingers, 1 uA for 10/0.65 um and none for 5/0.5 um. The design's static figure at ss depends on the 10/0.65 um bin's value, which no run can check against silicon. | the kit's pfet_01v8 bins |
