@@ -1,10 +1,10 @@
-import re
 from pathlib import Path
 
 import pytest
 
 from coqlay.measure.ngspice import MeasureError
-from coqlay.study import clamps, sim
+from coqlay.study import clamps
+from helpers import stand_in_cells, without_echo
 
 CASES = Path(__file__).parent / "cases" / "study"
 
@@ -15,11 +15,7 @@ LEAK = 50e-6
 
 @pytest.fixture
 def divider(tmp_path, monkeypatch):
-    folder = tmp_path / "cells"
-    folder.mkdir()
-    for cell in clamps.CELLS:
-        (folder / f"{cell}.spice").write_text((CASES / "clamps_divider.sp").read_text())
-    monkeypatch.setattr(sim, "CELLS", folder)
+    stand_in_cells(tmp_path / "cells", monkeypatch, (CASES / "clamps_divider.sp").read_text(), clamps.CELLS, "clamps")
 
 
 def vint(imis):
@@ -58,14 +54,7 @@ def test_run_shorter_than_the_tail_fails(divider):
 
 
 def test_missing_stop_echo_fails(divider, monkeypatch):
-    deck = sim.deck
-
-    def without(*arguments):
-        text = deck(*arguments)
-        assert "echo clamps_stop_s" in text
-        return re.sub(r"^echo clamps_stop_s.*\n", "", text, flags=re.MULTILINE)
-
-    monkeypatch.setattr(sim, "deck", without)
+    without_echo(monkeypatch, "clamps_stop_s")
     with pytest.raises(MeasureError, match="clamps_stop_s 0 times"):
         clamps.run("tt", 27)
 

@@ -82,3 +82,12 @@ def test_a_seed_draws_a_mismatch_sample():
 def test_a_seed_that_is_no_whole_number_of_one_or_more_is_refused(seed):
     with pytest.raises(CornerError):
         header("tt", 27, seed=seed)
+
+
+def test_chosen_points_filter_by_corner_and_temperature():
+    from coqlay.study.corners import chosen, points
+
+    assert chosen() == points()
+    assert chosen(["ss"], [125]) == [("ss", 125)]
+    assert chosen(None, [-40]) == [(corner, -40) for corner, _ in points()[::3]]
+    assert chosen(["nokit"]) == []

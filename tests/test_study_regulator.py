@@ -6,6 +6,7 @@ import pytest
 
 from coqlay.measure.ngspice import MeasureError, traces
 from coqlay.study import regulator, sim
+from helpers import stand_in_cells
 
 CASES = Path(__file__).parent / "cases" / "study"
 
@@ -19,10 +20,7 @@ def stand_in(folder, monkeypatch, case, replace=()):
     for old, new in replace:
         assert old in text, old
         text = text.replace(old, new)
-    folder.mkdir(exist_ok=True)
-    for cell in regulator.CELLS:
-        (folder / f"{cell}.spice").write_text(text if cell == "regstudy" else "* empty\n")
-    monkeypatch.setattr(sim, "CELLS", folder)
+    stand_in_cells(folder, monkeypatch, text, regulator.CELLS, "regstudy")
 
 
 @pytest.fixture

@@ -10,6 +10,7 @@ from coqlay.measure.ngspice import MeasureError, traces
 from coqlay.measure.soa import Stress
 from coqlay.study import sim, startup
 from coqlay.study.bench import printed
+from helpers import stand_in_cells, without_echo
 
 CASES = Path(__file__).parent / "cases" / "study"
 
@@ -37,10 +38,7 @@ def stand_in(folder, monkeypatch, replace=()):
     for old, new in replace:
         assert old in text, old
         text = text.replace(old, new)
-    folder.mkdir(exist_ok=True)
-    for cell in startup.CELLS:
-        (folder / f"{cell}.spice").write_text(text if cell == "regenable" else "* empty\n")
-    monkeypatch.setattr(sim, "CELLS", folder)
+    stand_in_cells(folder, monkeypatch, text, startup.CELLS, "regenable")
 
 
 @pytest.fixture
@@ -232,14 +230,7 @@ def test_worst_by_model_of_nothing():
 # garbled runs
 
 def test_missing_schedule_echo_fails(regenable, monkeypatch):
-    deck = sim.deck
-
-    def without(*arguments):
-        text = deck(*arguments)
-        assert "echo startup_t3_s" in text
-        return re.sub(r"^echo startup_t3_s.*\n", "", text, flags=re.MULTILINE)
-
-    monkeypatch.setattr(sim, "deck", without)
+    without_echo(monkeypatch, "startup_t3_s")
     with pytest.raises(MeasureError, match="startup_t3_s 0 times"):
         startup.run("tt", 27)
 

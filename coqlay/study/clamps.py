@@ -9,7 +9,7 @@ from ..measure import startup as measure
 from ..measure.ngspice import MeasureError, traces
 from . import sim
 from .bench import printed
-from .corners import CornerError, points
+from .corners import CornerError, chosen
 
 CELLS = ("clamps",)
 BENCH = "sizing_clamps"
@@ -103,18 +103,16 @@ def main(argv=None):
     parser.add_argument("--cskew", action="append", type=float)
     parser.add_argument("--currents", action="store_true", help="clamp current at 1.95 and 1.74 V, and the area")
     arguments = parser.parse_args(argv)
-    chosen = [(corner, temp) for corner, temp in points()
-              if (not arguments.corner or corner in arguments.corner)
-              and (not arguments.temp or temp in arguments.temp)]
+    selected = chosen(arguments.corner, arguments.temp)
     if arguments.currents:
         print(f"area {area_um2():.0f} um2")
-        for corner, temp in chosen:
+        for corner, temp in selected:
             on, off = currents(corner, temp, 1), currents(corner, temp, 0)
             values = " ".join(f"{level:g}: {on[level][0] * 1e3:.4g} mA" for level in LEVELS)
             print(f"{corner} {temp:g}: {values}; vdd current on {on[1.65][1] * 1e6:.1f} uA, "
                   f"off {off[1.65][1] * 1e6:.3f} uA, largest off clamp {max(abs(c) for c, _ in off.values()) * 1e9:.2f} nA")
         return 0
-    jobs = [(corner, temp, cskew, leak) for corner, temp in chosen for cskew in (arguments.cskew or SKEWS)
+    jobs = [(corner, temp, cskew, leak) for corner, temp in selected for cskew in (arguments.cskew or SKEWS)
             for leak in LEAKS]
     failed = False
     for (corner, temp, cskew, leak), result in zip(jobs, sim.sweep(evaluate, jobs)):

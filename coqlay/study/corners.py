@@ -44,6 +44,12 @@ def points(path=LIMITS):
     return [(corner, temp) for corner in locked_corners(path) for temp in TEMPS]
 
 
+def chosen(corners=None, temps=None, path=LIMITS):
+    """The points of the named corners and temperatures, all of them where none are named."""
+    return [(corner, temp) for corner, temp in points(path)
+            if (not corners or corner in corners) and (not temps or temp in temps)]
+
+
 def continuous():
     return Path(kit_library()).parent / "continuous"
 

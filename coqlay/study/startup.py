@@ -8,7 +8,7 @@ from ..measure import startup as measure
 from ..measure.ngspice import MeasureError, traces
 from . import sim
 from .bench import printed
-from .corners import CornerError, points
+from .corners import CornerError, chosen
 
 CELLS = ("followers", "regcore", "biasgen", "monbuf", "regref", "clamps", "logic", "regctl", "regenable")
 BENCH = "sizing_startup"
@@ -106,10 +106,8 @@ def main(argv=None):
     parser.add_argument("--ramp", action="append", type=float)
     parser.add_argument("--cskew", action="append", type=float)
     arguments = parser.parse_args(argv)
-    chosen = [(corner, temp) for corner, temp in points()
-              if (not arguments.corner or corner in arguments.corner)
-              and (not arguments.temp or temp in arguments.temp)]
-    jobs = [(corner, temp, ramp, cskew) for corner, temp in chosen for ramp in (arguments.ramp or RAMPS)
+    selected = chosen(arguments.corner, arguments.temp)
+    jobs = [(corner, temp, ramp, cskew) for corner, temp in selected for ramp in (arguments.ramp or RAMPS)
             for cskew in (arguments.cskew or SKEWS)]
     failed = False
     for job, result in zip(jobs, sim.sweep(evaluate, jobs)):
