@@ -33,11 +33,9 @@ xswx x tie vint gnd sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=1 mult=1
 
 * while off is high (run low) the bias is shorted and both adaptive tails are held off, because with no bias a
 * tail's boost loop (gain about 3) latches on the replica of the side that the error favours; amp_lo's boost is cut
-* at its mirror and not at er, which would put the tail's whole voltage across the pfet_01v8 replica; amp_hi's is
-* cut by an nfet_01v8 in the top half's p-well, because an n5 device there on the substrate gave the static bench's
-* operating points a second solution with vint below gnd at 125 C
+* at its mirror and not at er, which would put the tail's whole voltage across the pfet_01v8 replica
 xoff iref off gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 m=1 mult=1
-xoffa dra off vint vint sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=1 mult=1
+xoffa dra off vint gnd sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 m=1 mult=1
 xoffb pq run vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 m=1 mult=1
 
 * gate release: the current into ipu pulls g1 down to vint and the current out of ipd pulls g2 up to vint, each
