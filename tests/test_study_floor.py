@@ -4,8 +4,8 @@ import pytest
 
 from coqlay.measure.ngspice import MeasureError
 from coqlay.study.floor import (ARCHITECTURE, FOLLOWERS, PLAN_M2, FloorError, cgg, decap, decap_parts, finger, floor,
-                                gate_area_capacitance, main, mim_unit, oxide, read_cgg, read_floor, resized, series,
-                                slope, weak_floor)
+                                gate_area_capacitance, hold_units, main, mim_unit, oxide, read_cgg, read_floor, resized,
+                                series, slope, weak_floor)
 
 CASES = Path(__file__).parent / "cases" / "study"
 IQ = 250e-6
@@ -121,10 +121,10 @@ def test_mim_unit_matches_an_ac_run(gates, cap_high):
 
 # hold part and the decap row
 
-@pytest.mark.parametrize("side, units", [("hi", 30), ("lo", 40)])
-def test_hold_is_the_series_of_hold_and_cgg(gates, side, units):
+@pytest.mark.parametrize("side", ["hi", "lo"])
+def test_hold_is_the_series_of_hold_and_cgg(gates, side):
     simulated = gates[f"hold_{side}_pf"]
-    hold = units * UNIT["nom"]
+    hold = hold_units()[side == "lo"] * UNIT["nom"]
     assert series(hold, gates[f"cgg_{side}_pf"]) == pytest.approx(simulated, rel=0.005)
     assert hold + gates[f"cgg_{side}_pf"] != pytest.approx(simulated, rel=0.05)
 
@@ -133,13 +133,14 @@ def test_decap_against_the_hand_sum(cap_high):
     parts, gate = cap_high
     unit = UNIT["high"]
     explicit = 3 * unit
-    g1 = series(30 * unit, gate["cgg_hi_pf"])
-    g2 = series(40 * unit, gate["cgg_lo_pf"])
+    high, low = hold_units()
+    g1 = series(high * unit, gate["cgg_hi_pf"])
+    g2 = series(low * unit, gate["cgg_lo_pf"])
     hand = explicit + g1 + g2
     assert parts["total"] == pytest.approx(hand, rel=0.03)
     assert parts["total"] == pytest.approx(gate["dec_pf"] + gate["hold_hi_pf"] + gate["hold_lo_pf"], rel=0.01)
 
-    parallel = explicit + 30 * unit + gate["cgg_hi_pf"] + 40 * unit + gate["cgg_lo_pf"]
+    parallel = explicit + high * unit + gate["cgg_hi_pf"] + low * unit + gate["cgg_lo_pf"]
     for wrong in (parallel, hand - explicit, hand - g1, hand - g2, explicit + gate["cgg_hi_pf"] + gate["cgg_lo_pf"]):
         assert parts["total"] != pytest.approx(wrong, rel=0.05)
 
@@ -216,8 +217,6 @@ def test_transient_figures_are_asked_for_when_run():
 
 
 def test_hold_units_come_from_the_core(tmp_path):
-    from coqlay.study.floor import hold_units
-
     core = tmp_path / "regcore.spice"
     core.write_text(".subckt regcore a b\n+ ch1=12 ch2=34 chx=5\n.ends\n")
     assert hold_units(core) == (12, 34)

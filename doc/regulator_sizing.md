@@ -11,9 +11,10 @@ whole regulator with enable (adding `clamps`, `regctl` and `logic`). The testben
 
 The tables of part 1 below come from the commands in the last section, run on the tree of commit dd6de03, and the
 static rows on the tree of 3f44dd6. Part 2 changed the core (larger holds on g2 and x, the switches, the gate
-pulls and the devices that hold it off), so every part-1 row was run again on the tree of 7d93c71, and the table of
-predicted figures gives those runs. Part 2's figures come from the tree of 877d04a, whose cells are those of
-7d93c71. The study's runs are not signoff rows and are not in `signoff/pending`.
+pulls and the devices that hold it off), so every part-1 row was run again, the static rows on the tree of 968cc58
+and the others on 7d93c71, and the table of predicted figures gives those runs. Part 2's startup rows and device voltages come from the tree of 968cc58, and
+the clamps' currents and loop from the tree of 0145265, whose clamps cell is unchanged since. The study's runs are
+not signoff rows and are not in `signoff/pending`.
 
 ## Design
 
@@ -282,7 +283,7 @@ The decap row counts the explicit decap and each hold capacitor in series with i
 point. A second figure adds each follower's body-to-source capacitance Cbs, because with the wells on x, which the
 hold capacitance keeps still, Cbs loads vint the way Cgs does. The row's definition does not count it. Part 1 sized
 the explicit decap so that both figures stayed within 40 pF; with part 2's 80 units on g2 the second figure reads
-40.8 pF at fs -40 C (31.9 pF for the row, `python -m coqlay.study.floor decap` on the tree of 877d04a), and one
+40.8 pF at fs -40 C (31.9 pF for the row, `python -m coqlay.study.floor decap` on the tree of 799f933), and one
 explicit unit less would take it to about 38.8 pF. The table below is part 1's.
 
 | corners | explicit (pF) | g1 part (pF) | g2 part (pF) | row figure (pF) | with Cbs (pF) |
