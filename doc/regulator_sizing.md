@@ -551,7 +551,7 @@ Findings), not found until later, so the cascode was taken out and has not been 
   and pulled vint 56 mV low at -10 mA, so M2 was moved to 10/0.65 um. The design now depends on the followers'
   body currents staying well below the string's 16 uA, which the layout's well junctions must also respect.
 - With the wells on x, x must be tied whenever the string carries no current (at en low and before the bias
-  starts), or the followers' wells float. That is the second part's.
+  starts), or the followers' wells float. Part 2 ties x to vint with its own switch whenever g1 and g2 are tied.
 - ngspice's DC sweep of imis does not serve this cell. Every point fell back to gmin stepping (41 of 41 at tt 27 C,
   6 of 11 with the core alone, none with the core's replicas and rectifiers removed). With the default 10 steps five
   mismatch samples overflowed a res_xhigh_po expression, and with 100 steps the sweep at sf 27 C returned a point
