@@ -103,8 +103,8 @@ def test_regulator_cell_flattens_to_its_devices():
     text = deck(CASES / "regstudy.sp", "tt", 27, cells=REGULATOR_CELLS)
     devices = flatten(text)
 
-    # by hand: in regref 4 bias copies, 21 in biasgen, the filter bypass and 8 in each of 3 monbufs; in regcore the
-    # 40 of part 1, the well switch, 3 that hold it off and 4 pull devices; and 21 resistors and capacitors
+    # from the cell files: in regref 4 bias copies, 21 in biasgen, the filter bypass and 8 in each of 3 monbufs; in
+    # regcore the 40 of part 1, the well switch, 3 that hold it off and 4 pull devices; and 21 resistors and capacitors
     assert len(devices) == 119
     assert sum("fet" in device.model for device in devices) == 98
     assert len({device.name for device in devices}) == 119

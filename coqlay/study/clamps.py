@@ -55,13 +55,7 @@ def currents(corner, temp, enable=1, seed=None, cells=CELLS):
 def area_um2(path=None):
     """Gate, plate and resistor body area of the clamps at their default sizes, um^2."""
     text = (path or sim.CELLS / "clamps.spice").read_text()
-    lines = [line for line in text.replace("\n+", " ").splitlines() if not line.startswith("*")]
-    joined = []
-    for line in lines:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
+    joined = [line for line in text.replace("\n+", " ").splitlines() if not line.startswith("*")]
     header = next((line for line in joined if line.lower().startswith(".subckt clamps")), None)
     if header is None:
         raise MeasureError("no .subckt clamps")

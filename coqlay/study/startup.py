@@ -41,25 +41,26 @@ def run(corner, temp, ramp=100e-9, cskew=0.0, seed=None, cells=CELLS, **paramete
 
     def read(folder):
         raw = folder / "startup.raw"
-        stress, summary = soa.check(text, raw)
-        return traces(raw, TRACES), stress, summary
+        stress, _ = soa.check(text, raw)
+        return traces(raw, TRACES), stress
 
-    output, (waves, stress, summary) = sim.simulate(text, read=read, timeout=TIMEOUT)
+    output, (waves, stress) = sim.simulate(text, read=read, timeout=TIMEOUT)
     names = ["startup_t1_s", "startup_tr1_s", "startup_t3_s", "startup_tr2_s", "startup_t5_s", "startup_level_s",
              "startup_sequence"]
     schedule = printed(output, names)
     time, vdd, vint, en, top, bottom, current, running = waves
 
-    # the supply's current flows into its + node, so a delivering supply reads negative
     # the run starts from 0 V on every node with no operating point, and its first sample is one step in
     found = phases(schedule)
     found[0]["start"] = max(found[0]["start"], float(time[0]))
+
+    # the supply's current flows into its + node, so a delivering supply reads negative
     figures = measure.startup(time, vdd, vint, en, top, bottom, -current, running, found,
                               level=schedule["startup_level_s"])
-    oxide = least_margin(stress, TERMINALS)
+    oxide, junction = least_margin(stress, TERMINALS), least_margin(stress, JUNCTIONS)
     figures.update(soa_margin_mv=oxide[0] * 1e3, soa_device=oxide[1], soa_which=oxide[2],
-                   junction_margin_mv=least_margin(stress, JUNCTIONS)[0] * 1e3,
-                   junction_device=least_margin(stress, JUNCTIONS)[1], soa_by_model=worst_by_model(stress))
+                   junction_margin_mv=junction[0] * 1e3, junction_device=junction[1],
+                   soa_by_model=worst_by_model(stress))
     return figures
 
 
