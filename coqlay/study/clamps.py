@@ -103,8 +103,9 @@ def main(argv=None):
         for corner, temp in selected:
             on, off = currents(corner, temp, 1), currents(corner, temp, 0)
             values = " ".join(f"{level:g}: {on[level][0] * 1e3:.4g} mA" for level in LEVELS)
+            leak = max(abs(clamp) for clamp, _ in off.values())
             print(f"{corner} {temp:g}: {values}; vdd current on {on[1.65][1] * 1e6:.1f} uA, "
-                  f"off {off[1.65][1] * 1e6:.3f} uA, largest off clamp {max(abs(c) for c, _ in off.values()) * 1e9:.2f} nA")
+                  f"off {off[1.65][1] * 1e6:.3f} uA, largest off clamp {leak * 1e9:.2f} nA")
         return 0
     jobs = [(corner, temp, cskew, leak) for corner, temp in selected for cskew in (arguments.cskew or SKEWS)
             for leak in LEAKS]
