@@ -169,9 +169,11 @@ FLAVOURS = {
 }
 
 
-# threshold matching constants in V um, sw_mm_vth0_* of the kit's models_global.spice; the models apply
-# them to delvto as A / sqrt(w l mult), with w and l in um. nfet_03v3_nvt takes nfet_01v8_nat's 6.0 mV um
-# and scales its threshold shift by 1.37 in delvto, so its figure is 8.22 mV um.
+# threshold matching constants in V um, sw_mm_vth0_* of the kit's models_global.spice. The models shift
+# delvto by A / sqrt(w l mult) with w and l in um, except that nfet_01v8 multiplies the shift by
+# (0.992 + 0.064/l)(0.965 + 0.245/w)(0.999 + 0.056/(w l)), and nfet_03v3_nvt takes 1.37 times nfet_01v8_nat's
+# 6.0 mV um times (0.974 + 0.26/w). So n18 and nnat hold only for large devices, and a minimum n18 finger
+# (0.42/0.15) spreads 4.15 times as much, a 1 um wide nnat finger 1.23 times.
 AVT = {"n5": 8.2e-3, "p5": 12.0e-3, "nnat": 1.37 * 6.0e-3, "n18": 3.356e-3, "p18": 5.856e-3,
        "n18lvt": 5.456e-3, "p18lvt": 10.89e-3, "p18hvt": 5.5e-3}
 

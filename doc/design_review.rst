@@ -46,8 +46,9 @@ row of the specification, the specification itself, or the project's process.
        1.32 mA.
      - binding (trip_lo_mc)
      - The 1/800 in two steps: 16 units of M1 (1/50), then a long-channel 16:1 mirror in g5v0d10v5.
-     - ``tests/test_study_sense.py``: the Pelgrom spread of the two steps from the kit's A_VT (about 2 % for the
-       example sizes). trip_hi_mc and trip_lo_mc are open.
+     - ``tests/test_study_sense.py``: the Pelgrom spread of the two steps from the flavour table's A_VT (about 2 %
+       for the example sizes, 2.1 % with the kit's size factor of 1.18 on the nfet_01v8 step, which the test leaves
+       out). trip_hi_mc and trip_lo_mc are open.
    * - R5
      - The trip budget summed corner and mismatch terms and took +-11.5 % for the MIM, while Cint moves by
        +13.0 % and -12.2 % at the cap corners.

@@ -13,7 +13,8 @@ def ratio_sigma_pct(flavour, w, l, gm_id, reference_fingers, output_fingers):
     """Pelgrom spread of the output to reference ratio, in %, threshold mismatch only.
 
     The kit's models carry no other mismatch term for these devices. Each finger is an independent
-    device, so the reference and output each average their own fingers' offsets.
+    device, so the reference and output each average their own fingers' offsets. For n18 and nnat the
+    figure leaves out the kit's size factor given with AVT, so it reads low by that factor.
     """
     get_flavour(flavour)
     sizes = (w, l, gm_id)

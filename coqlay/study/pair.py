@@ -10,6 +10,7 @@ def offset_sigma_mv(flavour, w, l, fingers):
 
     The kit's models give these devices a threshold mismatch and nothing else, drawn for every finger on its own,
     so each device averages the shifts of its fingers and the offset is the difference of two such averages.
+    For n18 and nnat the figure leaves out the kit's size factor given with AVT, so it reads low by that factor.
     """
     get_flavour(flavour)
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:

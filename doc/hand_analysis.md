@@ -72,8 +72,9 @@ for the MIM and the copy. These figures come from the tests of `tests/test_study
 
 The Pelgrom spread of the trip is the root sum of squares of the two mirror steps and Cint's MIM mismatch. With
 gm/Id from kit runs at 2.5 uA a finger (20.2 /V for nfet_01v8 4/0.5 um, 5.1 /V for a pfet_g5v0d10v5 16:1 mirror of
-4 by 4 um units), the high side spreads by about 2 %, far inside the 10 % that the mismatch rows leave. These
-unit sizes are an example, not a sizing.
+4 by 4 um units), the high side spreads by about 2 %, far inside the 10 % that the mismatch rows leave. The
+nfet_01v8 step takes the flavour table's A_VT, which the kit multiplies by 1.18 at 4 by 0.5 um (Primitives,
+Flavours). With that factor the spread is 2.1 %. These unit sizes are an example, not a sizing.
 
 ## Quiescent current
 

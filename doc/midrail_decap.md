@@ -9,7 +9,7 @@ With VDD and GND both quiet, the two halves act in parallel.
 |---|---|---|
 | vdd | met3 | bottom plate of the upper half |
 | vint | met4 | every top plate |
-| gnd | met3 | bottom plate of the lower half |
+| gnd | met3 | bottom plate of the lower half. ngspice joins a net named gnd to node 0, inside the cell too, so this pin must be on the bench's ground, and its current can't be read through a source in series with it. |
 
 The cell measures 190 um by 94 um (17 860 um2). The two bottom plates stand 2 um apart, over the 1.2 um of capm.2b
 and the 1.34 um that Magic asks between a top plate and unrelated met3.

@@ -10,8 +10,8 @@ painted layer by layer. No Magic device generator and no kit cell is used.
 |---|---|---|---|---|---|
 | n5 | sky130_fd_pr__nfet_g5v0d10v5 | mvnfet | 0.5 to 20 | 0.42 | 8.2 |
 | p5 | sky130_fd_pr__pfet_g5v0d10v5 | mvpfet | 0.5 to 20 | 0.42 | 12.0 |
-| nnat | sky130_fd_pr__nfet_03v3_nvt | nnfet | 0.5 to 0.9 | 0.42 | 8.22 |
-| n18 | sky130_fd_pr__nfet_01v8 | nfet | 0.15 to 20 | 0.42 | 3.356 |
+| nnat | sky130_fd_pr__nfet_03v3_nvt | nnfet | 0.5 to 0.9 | 0.42 | 8.22 x k |
+| n18 | sky130_fd_pr__nfet_01v8 | nfet | 0.15 to 20 | 0.42 | 3.356 x k |
 | p18 | sky130_fd_pr__pfet_01v8 | pfet | 0.15 to 20 | 0.42 | 5.856 |
 | n18lvt | sky130_fd_pr__nfet_01v8_lvt | nfetlvt | 0.15 to 20 | 0.42 | 5.456 |
 | p18lvt | sky130_fd_pr__pfet_01v8_lvt | pfetlvt | 0.35 to 20 | 0.42 | 10.89 |
@@ -24,9 +24,25 @@ unknown flavour, a bad pattern or ratio and too few dummies are refused with a `
 parameter and the rule, and no file is written. `tests/test_vt.py` reads the bins and the mismatch parameters from
 the kit's model files and holds the table to them.
 
-A_VT is sw_mm_vth0 of the kit's models_global.spice, which the models apply to the threshold of every finger as
-A_VT / sqrt(W L). nfet_03v3_nvt draws on the 6.0 mV um of nfet_01v8_nat and scales the shift by 1.37, so its
-figure is 8.22 mV um.
+A_VT is sw_mm_vth0 of the kit's models_global.spice. The models apply A_VT / sqrt(W L) to the threshold of every
+finger, except that nfet_01v8 multiplies this shift by (0.992 + 0.064/L)(0.965 + 0.245/W)(0.999 + 0.056/(W L)),
+and nfet_03v3_nvt takes 1.37 times the 6.0 mV um of nfet_01v8_nat times (0.974 + 0.26/W), with W and L in um. The
+n18 and nnat figures of the table hold only for large devices. The size factor k, computed from these expressions
+at the gallery's n18 and nnat sizes, is:
+
+| flavour | W x L (um) | k | A_VT x k (mV um) | gallery cells |
+|---|---|---|---|---|
+| n18 | 0.42 x 0.15 | 4.15 | 13.9 | row_n18_small, row_n18_three, pair_n18_small |
+| n18 | 0.425 x 0.155 | 4.00 | 13.4 | mirror_n18_1x3 |
+| n18 | 1 x 0.5 | 1.51 | 5.05 | mirror_n18_1x2, dnw_n18_1x2, dnw_top_load |
+| n18 | 2 x 0.5 | 1.29 | 4.31 | row_n18_large |
+| n18 | 4 x 0.5 | 1.18 | 3.96 | pair_n18_large |
+| nnat | 1 x 0.5 | 1.23 | 10.1 | row_nnat_small, pair_nnat_small |
+| nnat | 2 x 0.9 | 1.10 | 9.07 | mirror_nnat_1x4 |
+| nnat | 4 x 0.9 | 1.04 | 8.54 | row_nnat_large, pair_nnat_large |
+
+The ringed copies of these cells have the same factor. `tests/test_vt.py` reads the constant in front of the
+shift, not these size terms.
 
 ### Threshold implants
 
@@ -212,7 +228,7 @@ only en. The inverter's devices have the switch's finger width.
 | en | met3 with the inverter, met2 without | NMOS gate, on when high |
 | enb | met2, only without the inverter | PMOS gate, on when low |
 | vdd | met1 | PMOS body and ring, inverter supply |
-| gnd | met1 | NMOS body and ring, inverter return |
+| gnd | met1 | NMOS body and ring, inverter return. ngspice joins a net named gnd to node 0, inside the cell too, so this pin must be on the bench's ground, and its current can't be read through a source in series with it. |
 
 A width under 0.42 um a finger or past the reach, a length outside 0.5 to 20 um, a finger count that does not split
 both widths on the grid, and an `inverter` that is not true or false are refused.
