@@ -22,7 +22,8 @@ little past the longest device (20.2 um for 20 um), and the W bins reach 1010 um
 the generators draw a finger up to 100 um wide. A W or L outside these ranges, a length off the 5 nm grid, an
 unknown flavour, a bad pattern or ratio and too few dummies are refused with a `KitError` that names the
 parameter and the rule, and no file is written. `tests/test_vt.py` reads the bins and the mismatch parameters from
-the kit's model files and holds the table to them.
+the kit's model files and holds the table to them, the constant in front of each threshold shift but not the size
+terms below.
 
 A_VT is sw_mm_vth0 of the kit's models_global.spice. The models apply A_VT / sqrt(W L) to the threshold of every
 finger, except that nfet_01v8 multiplies this shift by (0.992 + 0.064/L)(0.965 + 0.245/W)(0.999 + 0.056/(W L)),
@@ -41,8 +42,7 @@ at the gallery's n18 and nnat sizes, is:
 | nnat | 2 x 0.9 | 1.10 | 9.07 | mirror_nnat_1x4 |
 | nnat | 4 x 0.9 | 1.04 | 8.54 | row_nnat_large, pair_nnat_large |
 
-The ringed copies of these cells have the same factor. `tests/test_vt.py` reads the constant in front of the
-shift, not these size terms.
+The ringed copies of these cells have the same factor.
 
 ### Threshold implants
 
